@@ -1,0 +1,23 @@
+"""Linearity bench: frequency against input at the trimmed code."""
+
+import sys
+
+import numpy as np
+
+from front import frequencies
+from fdsm import fit, trim
+
+LEVELS = np.linspace(0.3, 0.9, 11)
+
+
+def main():
+    code, _ = trim.search(lambda code: frequencies(code, [0.6], f"trim{code}")[0])
+    clk = frequencies(code, LEVELS, "levels")
+    for level, value in zip(LEVELS, clk):
+        print(f"linearity: {level:.2f} V gives {value:.5f} clk")
+    print(f"trim_code = {code}")
+    print(f"inl_pct = {fit.inl_pct(LEVELS, clk):.4f}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,1 @@
+"""Measurements of the pulsoft frequency delta-sigma modulator."""
