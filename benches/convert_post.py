@@ -26,7 +26,7 @@ def main():
 
     clock_edges = waves.rising(time, data["v(clk)"], half)
     ring_edges = waves.rising(time, data["v(xcore.rck)"], half)
-    cycle_edges = waves.rising(time, data["v(xcore.p)"], 0.5 * float(np.median(data["v(xcore.vrail)"])))
+    cycle_edges = waves.rising(time, data["v(xcore.xfront.p)"], 0.5 * float(np.median(data["v(xcore.xfront.vrail)"])))
     bit_samples = (waves.sample(time, data["v(bs)"], clock_edges - 0.05 * CLOCK_S) > half).astype(int)
     print(f"convert: {len(clock_edges)} clock edges, {len(ring_edges)} RCK edges, {len(cycle_edges)} ring cycles")
 
@@ -35,8 +35,8 @@ def main():
     done = waves.rising(time, data["v(done)"], half)
     if len(release) != 1 or len(done) != 1:
         sys.exit(f"convert: expected one reset release and one done edge, saw {len(release)} and {len(done)}")
-    cal_clocks = (done[0] - release[0]) / CLOCK_S
-    print(f"cal_clocks = {cal_clocks:.1f}")
+    cal_clocks = int(np.count_nonzero((clock_edges > release[0]) & (clock_edges <= done[0])))
+    print(f"cal_clocks = {cal_clocks}")
     if cal_clocks > CAL_LIMIT:
         print("convert: calibration ran past its limit, so the windows hold no calibrated conversion")
 

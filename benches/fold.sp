@@ -25,20 +25,20 @@ Cw_rck rck 0 4f
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=gear reltol=1e-4 chgtol=1e-16
 
-* measure code 0 over 20 ring periods after the rail and loops settle
-tran 5n 36u
-meas tran period0 trig v(rck) val=0.6 rise=1 td=15u targ v(rck) val=0.6 rise=21 td=15u
-let code0_clk = 20 / period0 / 1e6
+* measure code 0 over 10 ring periods after the rail and loops settle
+tran 5n 20u
+meas tran period0 trig v(rck) val=0.6 rise=1 td=8u targ v(rck) val=0.6 rise=11 td=8u
+let code0_clk = 10 / period0 / 1e6
+echo "code0_clk = $&code0_clk"
 
 * measure code 63
 alterparam bits=1
 reset
-tran 5n 36u
-meas tran period63 trig v(rck) val=0.6 rise=1 td=15u targ v(rck) val=0.6 rise=21 td=15u
-let code63_clk = 20 / period63 / 1e6
-
-print code0_clk code63_clk
+tran 5n 20u
+meas tran period63 trig v(rck) val=0.6 rise=1 td=8u targ v(rck) val=0.6 rise=11 td=8u
+let code63_clk = 10 / period63 / 1e6
+echo "code63_clk = $&code63_clk"
 .endc
 .end

@@ -11,8 +11,12 @@ sys.path.insert(0, str(ROOT))
 from fdsm import spiceout
 
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-SETTLE_US = 15
-PERIODS = 20
+
+# Trim decisions need only a few tenths of a percent, input levels need tens of ppm.
+TRIM = {"reltol": "1e-3", "first_us": 6.0, "settle_us": 0.0, "periods": 8}
+LEVELS = {"reltol": "1e-4", "first_us": 8.0, "settle_us": 5.0, "periods": 10}
+# longest ring period the windows allow for, at code 0 and the lowest input
+PERIOD_US = 1.1
 
 DECK = """Front end ring frequency
 .include {header}
@@ -20,10 +24,9 @@ DECK = """Front end ring frequency
 .include {root}/cells/fdsm_front.spice
 .include {stdcells}
 
-.param level=0.6 vdd={vdd}
-Vdd vdd 0 {{vdd}}
+Vdd vdd 0 {vdd}
 Iref iref 0 1u
-Vin source 0 {{level}}
+Vin source 0 pwl({steps})
 Rsource source vin 10k
 {bits}
 Xfront vin iref d0 d1 d2 d3 d4 d5 rck vdd 0 fdsm_front
@@ -31,39 +34,61 @@ Xfront vin iref d0 d1 d2 d3 d4 d5 rck vdd 0 fdsm_front
 * RCK load: the toggle flop, held in reset
 Xtoggle tq tqn rck tqn 0 vdd 0 sg13g2_dfrbp_1
 Cw_rck rck 0 4f
+Cw_vin vin 0 10f
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
-foreach value {levels}
-  alterparam level=$value
-  reset
-  tran 5n {stop}u
-  meas tran period trig v(rck) val={half} rise=1 td={settle}u targ v(rck) val={half} rise={last} td={settle}u
-  let clk = {periods} / period / 1e6
-  echo "f_clk $value $&clk"
-end
+option method=gear reltol={reltol} chgtol=1e-16
+tran 20n {stop}u
+{measures}
 .endc
 .end
 """
 
+MEASURE = """meas tran period{index} trig v(rck) val={half} rise=1 td={start}u targ v(rck) val={half} rise={last} td={start}u
+let clk{index} = {periods} / period{index} / 1e6
+echo "f_clk {label} $&clk{index}"
+"""
 
-def frequencies(code, levels, name):
-    """Ring frequency in clocks at one code for each input level, from one ngspice run."""
+
+def frequencies(code, levels, name, settings=LEVELS):
+    """Ring frequency in clocks at one code for each input level, in one transient that steps the input."""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     bits = "\n".join(f"Vd{bit} d{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(6))
-    labels = [f"{level:.4f}" for level in levels]
+
+    # Hold each level for its settling and its window
+    hold = settings["settle_us"] + settings["periods"] * PERIOD_US
+    starts, steps, measures, labels = [], [], [], []
+    time = 0.0
+    for index, level in enumerate(levels):
+        begin = time
+        start = begin + (settings["first_us"] if index == 0 else settings["settle_us"])
+        time = start + settings["periods"] * PERIOD_US
+        steps += [f"{begin + (0.01 if index else 0):.3f}u {level}", f"{time:.3f}u {level}"]
+        label = f"{level:.4f}"
+        labels.append(label)
+        measures.append(MEASURE.format(index=index, half=vdd / 2, start=f"{start:.3f}", last=settings["periods"] + 1,
+                                       periods=settings["periods"], label=label))
+        starts.append(start)
+
     deck = DECK.format(
         header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
-        stdcells=os.path.expandvars(STDCELLS), vdd=vdd, bits=bits, levels=" ".join(labels),
-        stop=SETTLE_US + 1.0 * PERIODS + 1, half=vdd / 2, settle=SETTLE_US, periods=PERIODS,
-        last=PERIODS + 1)
+        stdcells=os.path.expandvars(STDCELLS), vdd=vdd, bits=bits, steps=" ".join(steps),
+        reltol=settings["reltol"], stop=f"{time + 0.5:.3f}", measures="\n".join(measures))
     path = folder / f"{name}.sp"
     path.write_text(deck)
+    print(f"front: simulating code {code} at {len(levels)} input level(s) ({name})", flush=True)
     run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise spiceout.SpiceError(f"ngspice exited with {run.returncode} on {path}")
     spiceout.check_log(run.stdout + run.stderr)
     return spiceout.tagged(run.stdout, "f_clk", labels)
+
+
+def trim_code():
+    """The code that the engine's rule finds at mid-scale."""
+    from fdsm import trim
+    code, _ = trim.search(lambda code: frequencies(code, [0.6], f"trim{code}", TRIM)[0])
+    return code

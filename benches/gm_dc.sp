@@ -56,10 +56,14 @@ Cw10 d4 0 3f
 Cw11 d5 0 3f
 
 * Replica of M2 for its saturation voltage
-XRA rd rg r1 0 sg13_lv_nmos w=6u l=10u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-XRB r1 rg r2 0 sg13_lv_nmos w=6u l=10u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-XRC r2 rg r3 0 sg13_lv_nmos w=6u l=10u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-XRD r3 rg 0 0 sg13_lv_nmos w=6u l=10u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+XRA rd rg r1 0 sg13_lv_nmos w=12u l=10u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+XRB r1 rg r2 0 sg13_lv_nmos w=12u l=10u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+XRC r2 rg r3 0 sg13_lv_nmos w=12u l=10u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+XRD r3 rg r4 0 sg13_lv_nmos w=12u l=10u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+XRE r4 rg r5 0 sg13_lv_nmos w=12u l=10u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+XRF r5 rg r6 0 sg13_lv_nmos w=12u l=10u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+XRG r6 rg r7 0 sg13_lv_nmos w=12u l=10u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+XRH r7 rg 0 0 sg13_lv_nmos w=12u l=10u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
 Vrd rd 0 0.6
 Vrg rg 0 0.5
 
@@ -67,7 +71,7 @@ Vrg rg 0 0.5
 
 .control
 set num_threads=1
-save v(ix) v(vgn) v(vbp) i(Vssg) i(Vddg) i(Vddd) i(Vdac) i(Vrd) i(Vin)
+save v(ix) v(vgn) v(vbp) i(Vssg) i(Vddg) i(Vddd) i(Vdac) i(Vrd)
 
 * Sweep VIN at codes 0, 32 and 63
 * VSS of the transconductor also carries the VB1 bias, a twin of the follower load, so half of
@@ -76,7 +80,6 @@ alterparam c5=0
 reset
 dc Vin 0.3 0.9 0.06
 let ic0 = (i(Vssg) + 0.5*i(Vddg))*1e6
-let vx0 = v(ix)
 echo "code 0 done"
 alterparam c5=1
 reset
@@ -102,7 +105,6 @@ echo "code 63 done"
 
 * Currents at the span ends and mid-scale
 let ic0 = dc1.ic0
-let vx0 = dc1.vx0
 let ic32 = dc2.ic32
 let vx32 = dc2.vx32
 let vgn32 = dc2.vgn32

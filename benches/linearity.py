@@ -4,14 +4,14 @@ import sys
 
 import numpy as np
 
-from front import frequencies
-from fdsm import fit, trim
+from front import frequencies, trim_code
+from fdsm import fit
 
 LEVELS = np.linspace(0.3, 0.9, 11)
 
 
 def main():
-    code, _ = trim.search(lambda code: frequencies(code, [0.6], f"trim{code}")[0])
+    code = trim_code()
     clk = frequencies(code, LEVELS, "levels")
     for level, value in zip(LEVELS, clk):
         print(f"linearity: {level:.2f} V gives {value:.5f} clk")

@@ -2,12 +2,11 @@
 
 import sys
 
-from front import frequencies
-from fdsm import trim
+from front import frequencies, trim_code
 
 
 def main():
-    code, _ = trim.search(lambda code: frequencies(code, [0.6], f"trim{code}")[0])
+    code = trim_code()
     low, high = frequencies(code, [0.3, 0.9], "swing")
     print(f"swing: code {code}, f {low:.4f} clk at 0.3 V and {high:.4f} clk at 0.9 V")
     print(f"trim_code = {code}")

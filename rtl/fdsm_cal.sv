@@ -11,11 +11,11 @@ module fdsm_cal (
     output logic       out_of_range
 );
 
-  localparam int GUARD = 8;
-  localparam int WINDOW = 32;
-  localparam int STEP_CLOCKS = GUARD + WINDOW;
-  localparam int HALF = WINDOW / 2;
-  localparam int RANGE_MARGIN = 4;
+  localparam logic [5:0] GUARD = 6'd8;
+  localparam logic [5:0] WINDOW = 6'd32;
+  localparam logic [5:0] LAST_TICK = GUARD + WINDOW - 6'd1;
+  localparam logic [5:0] HALF = WINDOW / 6'd2;
+  localparam logic [5:0] RANGE_MARGIN = 6'd4;
 
   logic [2:0] bit_index;
   logic [5:0] tick;
@@ -49,7 +49,7 @@ module fdsm_cal (
       busy <= 1'b1;
       out_of_range <= 1'b0;
     end else if (!done) begin
-      if (tick == STEP_CLOCKS - 1) begin
+      if (tick == LAST_TICK) begin
         tick <= '0;
         ones <= '0;
         if (bit_index == 3'd0) begin

@@ -15,7 +15,7 @@ module fdsm_cal_tb;
   localparam int CURVE_NOMINAL = 1;
 
   logic clk = 1'b0;
-  logic rst_n = 1'b0;
+  logic rst_n;
   logic bs;
   logic [5:0] code;
   logic done;
@@ -141,7 +141,8 @@ module fdsm_cal_tb;
 
     $display("start: calibration engine testbench");
 
-    // Check outputs before any clock edge
+    // Assert reset just after time zero so the flops see its falling edge
+    #0.1 rst_n = 1'b0;
     #1;
     check(busy === 1'b1 && done === 1'b0 && out_of_range === 1'b0 && code === 6'd32,
           "outputs known at power-up reset");
@@ -208,6 +209,7 @@ module fdsm_cal_tb;
     run_calibration(clocks);
     check(code == 6'd40 && out_of_range === 1'b0, "search after a stuck run ends on 40");
 
+    $display("failures = %0d", failed);
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1, "calibration engine testbench failed");
     $finish;

@@ -1,0 +1,118 @@
+# Design notes
+
+Each entry is a design failure met on the way, with its cause and the fix. Figures name the run that
+made them and come from the schematic unless they say otherwise.
+
+## Transconductor and DAC
+
+**M2 out of saturation at tt.** With M4 at 3u/40u, X sat at 0.33 V, which left M2 about 12 mV short of
+saturation. M4 became 2.6u/60u, which puts X at 0.38 V and gives 45 mV of margin at tt (``gm_dc``, tt).
+A longer M4 (1.5u/80u) pushed X to 0.47 V and left M1 with 35 mV across it, so the middle size was kept.
+
+**Flicker of the plan's sizes.** The reference diode, I0 and M2 at 240 um^2 gave 38.6 ppm of control-current
+noise from the transconductor and DAC alone, more than the 36 ppm allowance for every control-path device.
+They were made twice as wide and twice as long (same W/L, four times the area), which gives 23.4 ppm
+(.noise estimate at tt, scratch deck). M2 is now 12u by 8 x 10u (960 um^2).
+
+**Non-monotonic DAC.** Narrow PMOS units carry up to 26% more than their width ratio, so bits 0 to 4 summed
+to 514 nA against 478 nA for bit 5, a step of -2.3 LSB at 31 to 32. Each bit's width was set from a
+simulation of that bit, and the carry step is now +0.72 LSB (``gm_dc``, tt).
+
+**I0 short of its width ratio.** Gate tunnelling of about 5 pA/um^2 on the 4000 um^2 of PMOS gate on VBP
+takes part of IREF, so I0 grew only half as fast as its width. I0 is sized by simulation. This is a risk at
+the hot corner.
+
+**M2 out of saturation at ff_hot.** X came from a diode stack (M3 on M4), which fell 86 mV from ss_cold to
+ff_hot while M2's saturation voltage rose, so M2 was 54 mV short of saturation at code 63 and 0.9 V. X now
+comes from the reference current through 850 kOhm of rppd plus the gate-source difference between M3 (a
+twentieth of M1's W/L) and M1. The MOS difference rises with temperature and cancels the resistor's fall, so
+X holds near 0.39 V at every corner and M2 keeps 10 mV at ff_hot (``gm_dc``). The window at ff_hot is only
+about 37 mV, so M1 runs near triode at code 0 and 0.3 V there, which costs 0.08% of span in the control
+current's straightness at ff_hot.
+
+**Steering switches.** PMOS steering switches barely turn on with IX at 0.38 V, so NMOS switches steer each
+unit into IX or dump it to VSS.
+
+**Loop could not be opened.** The FVF loop closes inside the cell, so the cell was split into a follower
+half and a shunt half, and the loop bench opens it between them.
+
+## Ring
+
+**Large starvers (second review, case 1).** Starvers sized for the flicker budget (about 1000 um^2: NMOS
+9u/120u, PMOS 45u/22.5u) are cut off by the rail switches every cycle. On a fixed 0.8 V rail at tt the period
+became 8.99 us instead of 0.659 us, and the nodes were kicked 0.11 V above the rail. The starvers were made
+small (4.8 and 16 um^2), with a channel charge of 6 to 13 fC against about 0.3 pC per node. The noise
+budget is then open, as the noise row shows.
+
+**Starve copy in triode.** A PMOS diode at 0.64 V of VSG left the NMOS copy that feeds it in triode (VBPR at
+0.08 V), and the ring barely followed the current. The PMOS diode and starvers were raised to W/L 4, which
+puts VBPR at 0.39 V at tt.
+
+**Narrow-width mirror error.** A PMOS starver of W 1u against a diode of W 2u mirrored 1:3 instead of 1:2.
+The diode and the starvers are now identical devices.
+
+**Fixed delay from the switches.** Switches of 0.5u/0.5u gave a fixed delay t0 of 35% of the period on a
+0.72 V rail. They are now 8u/0.15u (PMOS) and 4u/0.15u (NMOS), which brought t0 to 18% on 0.72 V and 4.8%
+on 0.80 V.
+
+**Rail raised to 0.82 V.** With the plan's 0.72 V rail t0 stayed at 18% of the period, far beyond what the
+droop can cancel. V_D was raised to 0.42 V, which puts VRAIL at about 0.82 V at tt, 0.69 V at ff_hot and
+0.94 V at ss_cold (``ring_freq``). This moves the plan's operating point.
+
+**Copy stack made corner linearity worse.** Feeding the ring from a copy with M2's geometry and a second
+PMOS copy into an NMOS starver diode gave INL of 0.50% at ss_cold and 1.64% at ff_hot, because the copy stack
+left saturation by 80 mV at ff_hot. It was reverted. More droop at ff_hot made INL worse for the same reason.
+
+**Early measurement window.** Measuring from the third ring cycle gave 450 to 1300 ppm of drift and a false
+INL, so the frequency benches measure after the rail and loops have settled.
+
+## Soft rail
+
+**Plain follower leaves saturation at ff_hot (second review, case 2).** At ff, 85 C, 1.32 V a plain PMOS
+flipped voltage follower kept only 27 mV across the follower (its saturation voltage was 264 mV), and VRAIL
+rose to 0.921 V instead of 0.685 V (DC operating point at ff_hot). The follower's drain is now folded through
+an NMOS cascode into the pass gate X, which keeps 0.42 V across the follower and lets X sit 0.27 V above
+VRAIL. At ss_cold the plain follower worked too.
+
+**Loop could not be opened.** The rail loop closes inside the cell, so the soft rail was split into a
+control half and a pass half, and the loop bench opens it at X.
+
+## Benches
+
+**Results lost between analyses.** A ``let`` vector made in one analysis's plot is gone after the next
+``tran``, so the fold bench printed nothing for code 0. Each result is now printed as soon as it is made.
+
+## Level shifter, counter and engine
+
+**Kit flops stall the transient.** Every deck with the kit's flops stopped at a random time with "timestep
+too small", even with RCK from an ideal source. Other solvers, integration methods, smaller steps, node
+capacitance and rshunt did not help. A charge tolerance of 1e-16 (``chgtol``) does, and every bench with
+flops sets it.
+
+**Engine clocked by the bitstream.** ngspice's Icarus bridge maps the first node of each list to the top bit
+of the packed port. With the lists written LSB first, the engine took ``bs`` as its clock and never ran.
+The lists are now written MSB first.
+
+**Engine clocked twice per edge.** With ``in_low`` below ``in_high`` an input between the two thresholds
+reads as unknown, and 0 to X to 1 counts as two rising edges in Verilog, so the engine ran at twice the
+clock (``cal_clocks`` 120). Both thresholds are now VDD/2.
+
+**Shifter too weak at ss, -40 C.** Pull-ups 1 um long lost to the input devices by only 3.5:1 at tt and won
+at ss, -40 C (0.94:1) with 0.6 V of gate drive. They are now 3 um long.
+
+## Whole front end
+
+**Ring 13% slow with the real transconductor.** The ring was tuned against a diode-connected stand-in for
+M2 and gave 1.234 clocks at code 0 there, but 1.076 clocks behind the real transconductor (``fold``, tt).
+The starver copy carries 0.91 uA against 2.45 uA in M2, a ratio of 0.37 rather than the 0.43 of the stand-in,
+because M2 is a stack of eight 10 um devices and the starver one 8 um device. The timing gates were cut from
+8.5u to 7.1u wide, which gives 1.237 clocks at code 0 (scratch run of the front end, tt).
+
+## Noise
+
+**Noise four to five times the limit.** The noise bench gives 454 uVrms at tt, 519 at ss_cold and 396 at
+ff_hot against 100 (``noise``, code 32, .noise estimate). More than half of the noise power comes from the
+ring's PMOS starve diode (16 um^2), then the PMOS starvers and the NMOS copy that feeds the diode. These
+are the small devices that the switching-charge limit forced on the ring. The fix is a ring whose
+noise-critical area sits in always-on devices with steady drains, with small switched devices; it is not
+built yet, so the noise row stays open.
