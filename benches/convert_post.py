@@ -53,8 +53,8 @@ def main():
         print(f"f_{level.replace('.', 'p')}_clk = {result.edges / clocks:.4f}")
         print(f"density_{level.replace('.', 'p')} = {result.density:.4f}")
 
-    print(f"mid_density = {results['0.6'].density:.4f}")
-    print(f"density_error = {count.worst(list(results.values())).error:.4f}")
+    print(f"mid_density = {results['0.6'].density:.6f}")
+    print(f"density_error = {count.worst(list(results.values())).error:.6f}")
 
 
 if __name__ == "__main__":

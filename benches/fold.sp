@@ -28,7 +28,8 @@ set num_threads=1
 option method=gear reltol=1e-4 chgtol=1e-16
 
 * measure code 0 over 10 ring periods after the rail and loops settle
-tran 5n 20u
+* A relative tolerance of 1e-3 stops these decks with "timestep too small" at some corners.
+tran 20n 20u
 meas tran period0 trig v(rck) val=0.6 rise=1 td=8u targ v(rck) val=0.6 rise=11 td=8u
 let code0_clk = 10 / period0 / 1e6
 echo "code0_clk = $&code0_clk"
@@ -36,7 +37,7 @@ echo "code0_clk = $&code0_clk"
 * measure code 63
 alterparam bits=1
 reset
-tran 5n 20u
+tran 20n 20u
 meas tran period63 trig v(rck) val=0.6 rise=1 td=8u targ v(rck) val=0.6 rise=11 td=8u
 let code63_clk = 10 / period63 / 1e6
 echo "code63_clk = $&code63_clk"

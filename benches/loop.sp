@@ -21,11 +21,10 @@ Cw_d3 d3 0 3f
 Cw_d4 d4 0 3f
 Cw_d5 d5 0 3f
 
-* The ring is linearised at its DC point, where each stage idles at its trip point and conducts
-* the starved current. It then draws about twice its running average from the rail (power bench),
-* so the pass device has a higher gm and the rail loop a higher crossover than in operation.
-* That direction costs phase, so the DC ring is kept as the rail's load. Its gate load on VGN
-* and VBPR does not depend on the ring's state beyond a few tens of femtofarads.
+* The ring is linearised at its DC point, where every stage idles at its trip point. There it
+* draws about 6.6 uA from the rail with 31 uS of conductance (tt), against 2.8 uA and 5.6 uS
+* averaged over a running cycle. The extra conductance damps the rail pole, so the rail margin
+* printed here is optimistic. The gate load on VGN and VBPR is a few tens of femtofarads either way.
 
 * FVF loop, opened between the follower's drain and VGN
 Iref_f iref_f 0 1u
@@ -101,7 +100,7 @@ XMT gate_t gate_t src_t src_t sg13_lv_pmos w=8.5u l=4u ng=1 ad=2.89p as=2.89p pd
 set num_threads=1
 option method=gear reltol=1e-4
 save v(vgn_f) v(vgn_drive) i(Vinj_f) v(x_r) v(x_drive) i(Vinj_r)
-+ v(vrail_r) v(xctl_r.vd) v(xfront_h.vrail) v(xfront_h.vgn) v(xfront_h.xring.vbpr)
++ v(vrail_f) v(vrail_r) v(xctl_r.vd) v(xfront_h.vrail) v(xfront_h.vgn) v(xfront_h.xring.vbpr)
 + i(Vnode_n) i(Vnode_p) v(src_t) v(gate_t) i(Vdd)
 
 * Find the operating points
@@ -123,6 +122,13 @@ set vrail_top = $&vrail_top
 set vgn_top = $&vgn_top
 set vbpr_top = $&vbpr_top
 set vtp = $&vtp
+
+* Stop without figures when a rail has collapsed, because its loop gain would mean nothing
+let collapsed = (v(vrail_f) lt 0.4) + (v(vrail_r) lt 0.4) + (v(xfront_h.vrail) lt 0.4)
+if collapsed > 0
+  echo "error: a soft rail sits below 0.4 V at the operating point"
+  quit 1
+end
 
 * Inject voltage, then current, into the FVF loop
 alter Vinj_f acmag=1

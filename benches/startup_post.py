@@ -12,6 +12,7 @@ from fdsm import waves
 
 FINAL_US = 20
 TOLERANCE = 0.01
+SMOOTH_US = 1.0
 
 
 def main():
@@ -32,11 +33,18 @@ def main():
         sys.exit("startup: the ring was still moving in the final stretch")
     print(f"startup: final ring {final / 1e6:.4f} MHz, within 1% from {settle * 1e6:.2f} us")
 
+    # Average the rail over each microsecond, because the ring's edges ripple it by more than 1%
+    grid = np.arange(0.0, end, SMOOTH_US * 1e-6)
+    samples = np.interp(np.linspace(0.0, end, int(end / 1e-9)), time, rail)
+    per_window = len(samples) // len(grid)
+    smooth = samples[:per_window * len(grid)].reshape(len(grid), per_window).mean(axis=1)
+    window_end = grid + SMOOTH_US * 1e-6
+
     # Rail overshoot and recovery
-    final_rail = np.mean(rail[time > end - FINAL_US * 1e-6])
-    peak = float(np.max(rail))
-    away = np.nonzero(np.abs(rail / final_rail - 1) > TOLERANCE)[0]
-    recovered = time[away[-1] + 1] if len(away) else 0.0
+    final_rail = np.mean(smooth[window_end > end - FINAL_US * 1e-6])
+    peak = float(np.max(smooth))
+    away = np.nonzero(np.abs(smooth / final_rail - 1) > TOLERANCE)[0]
+    recovered = window_end[away[-1] + 1] if len(away) and away[-1] + 1 < len(grid) else window_end[0]
     print(f"rail_final_v = {final_rail:.4f}")
     print(f"rail_overshoot_mv = {1000 * max(0.0, peak - final_rail):.2f}")
     print(f"rail_settle_us = {recovered * 1e6:.2f}")

@@ -46,6 +46,10 @@ XMBD VBN VBP VBN_3 VDD sg13_lv_pmos w=3u l=10u ng=1 ad=1.02p as=1.02p pd=6.68u p
 * Long diode, W/L 0.5 to sit well above threshold
 XMBN VBN VBN VSS VSS sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
+* Bleed, 0.2 uA from the reference
+* Lets the rail fall back after an overshoot, when the pass device is off and the ring draws little
+XMBL VRAIL VBN VSS VSS sg13_lv_nmos w=0.8u l=4u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+
 * Cascode bias VCN, 0.25 uA
 XMGA VCN_1 VBP VDD VDD sg13_lv_pmos w=1.5u l=10u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 XMGB VCN_2 VBP VCN_1 VDD sg13_lv_pmos w=1.5u l=10u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u

@@ -21,8 +21,8 @@ marked *pending* is listed in ``signoff/pending`` until it runs.
        and the soft rail cannot straighten f(I).
      - high
      - Both edges starved at the control current, ring PMOS wells on VRAIL, droop sized from t0.
-     - ``ring_freq`` block bench: d(ln f)/dVRAIL at a fixed current. Planted fault with the droop copy
-       cut: *pending* (it comes with the model).
+     - ``ring_freq`` block bench: d(ln f)/dVRAIL at a fixed current is -1.60 /V at tt (-2.13 expected).
+       Planted fault with the droop copy cut: *pending* (it comes with the model).
    * - DR-2
      - A shifter driven from two taps 120 degrees apart crowbars and can miss or double RCK edges.
      - high
@@ -48,7 +48,8 @@ marked *pending* is listed in ``signoff/pending`` until it runs.
      - A VDD-referenced rail moves f by 17% at 1.08 V and breaks the fold rows at the supply crossings.
      - high
      - The soft-rail PMOS is the pass device of a loop with a ground-referenced setpoint.
-     - ``loop``: ``rail_phase_margin_deg`` at every corner; fold figures at 1.08 and 1.32 V (run once).
+     - ``loop``: ``rail_phase_margin_deg`` at every corner. Fold at tt moves from 1.2388 to 1.2361 clocks
+       (code 0) between 1.08 and 1.32 V (``make crossings``).
    * - DR-7
      - With MIM timing caps and a VDD-referenced swing the swing leaves 0.25 to 0.40 clock at the
        passives crossings.
@@ -64,7 +65,8 @@ marked *pending* is listed in ``signoff/pending`` until it runs.
      - A MOS timing gate takes Cox (VRAIL - Vt), so f moves 8% over temperature at a fixed rail.
      - high
      - The rail follows a replica of the timing PMOS plus a drop V_D.
-     - f at a fixed code at -40, 27 and 85 C and at ss_cold and ff_hot (``ring_freq``, ``fold``).
+     - ``fold`` at tt over temperature: 1.116, 1.237 and 1.278 clocks at code 0, still a 14.5% spread
+       (open).
    * - DR-10
      - Spread and swing multiply; at ss, -40 C with rppd bcs the swing reached 0.405 clock.
      - high
@@ -98,27 +100,36 @@ marked *pending* is listed in ``signoff/pending`` until it runs.
        gives at ff_hot.
      - high
      - Switches at the rails, starvers next to the node.
-     - ``loop`` prints the ring's headroom; ``ring_freq`` prints d(ln f)/d(ln I) at a fixed rail.
+     - ``loop``: ring headroom 465 mV at tt and 350 mV at ff_hot (0.9 V input); ``ring_freq``:
+       d(ln f)/d(ln I) 0.974 at tt.
    * - DR-16
      - The rail loop's two close poles gave about 9 degrees of margin.
      - high
      - Compensation at the pass gate, a few pF on the rail, a bleed.
-     - ``loop``: ``rail_phase_margin_deg``; ``startup``: rail overshoot and recovery.
+     - ``loop``: ``rail_phase_margin_deg`` (optimistic, see the design notes, pending); ``startup``:
+       rail overshoot under 1 mV and ring within 1% in 22 to 35 us.
    * - R2-1
      - Starvers large enough for the flicker budget are cut off every cycle, and their channel charge
        exceeds a node's whole timing charge.
      - high
-     - See the ring's notes in ``doc/design_notes.md``.
-     - ``ring_freq``; ``noise``.
+     - Confirmed: with 1000 um^2 starvers the period on a fixed rail grew from 0.66 to 8.99 us. The
+       switched starvers are small (4.8 and 16 um^2), with their channel charge a few percent of a
+       node's charge. The noise area is not yet in always-on devices, so the noise row stays open.
+     - ``ring_freq`` (speed); ``noise`` (about 450 uVrms, pending).
    * - R2-2
      - The follower's drain is the pass gate, so no pass-device size keeps it saturated at both ss, -40 C,
        1.08 V and ff, 85 C, 1.32 V.
      - high
-     - See the soft rail's notes in ``doc/design_notes.md``.
-     - ``loop`` at ss_cold and ff_hot, which are those two cases.
+     - Confirmed at ff_hot: a plain follower kept 27 mV across itself and VRAIL rose to 0.92 V. The
+       follower's drain is folded through an NMOS cascode into the pass gate, which keeps 0.42 V across
+       the follower there.
+     - ``loop`` at ff_hot, with the new pole inside the rail loop; the DC operating point at ss_cold is
+       still open.
    * - R2-3
      - A host that waits for ``busy`` can still be switching the input during the first decision, and
        at ss the search then ends near code 31 with density 0.61.
      - high
-     - ``busy`` is asserted throughout reset and until ``done``.
-     - Engine testbench; ``convert`` starts VIN at 0.9 V and lets ``busy`` switch it to mid-scale.
+     - ``busy`` is asserted throughout reset and until ``done``, and the host must settle the input at
+       mid-scale before it releases reset.
+     - Engine testbench (``busy`` in reset); ``convert``, whose host asks for 0.9 V from power-up and
+       is held at mid-scale by ``busy``.

@@ -31,7 +31,53 @@ searches it at power-up so that a process or temperature shift cannot carry the 
                      rtl/fdsm_cal.sv: SAR on code[5:0] at mid-scale
 ```
 
-PENDING-RESULTS
+## Results
+
+Every figure below comes from the schematic with junction areas and estimated wire loads, from
+`signoff sim signoff/fdsm.toml BENCH --corner CORNER` on this tree (fold with `--samples 0`, that is without
+mismatch). No block is drawn yet, so no figure is from an extracted layout, and the model is not built, so
+no figure is from the model. Rows marked pending stand in `signoff/pending` with their reasons.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| fold_code0 (clk) | 1.0 to 1.5 | 1.238 | 0.919 | 1.463 | pending |
+| fold_code63 (clk) | 1.5 to 2.0 | 1.786 | 1.330 | 2.134 | pending |
+| cal_clocks (clk) | at most 256 | CAL_CLOCKS_TT | bench stopped at 119 us | CAL_CLOCKS_FF | pending |
+| cal_density | 0.44 to 0.56 | MID_DENSITY_TT | bench stopped | MID_DENSITY_FF | pending |
+| swing (clk) | 0.25 to 0.40 | 0.360 | trim stopped | trim stopped | pending |
+| inl (% of span) | at most 0.25 | 0.0685 | not run | not run | pending |
+| noise (uVrms, .noise estimate) | at most 100 | 454 | 519 | 396 | pending |
+| sndr (dB, model) | at least 46 | not built | not built | not built | pending |
+| power (uW) | at most 40 at tt | POWER_TT | | | MAIN_STATUS |
+| main_tt (density error) | at most 0.02 | DENSITY_ERROR_TT | | | MAIN_STATUS |
+| main_corners (density error) | at most 0.02 | DENSITY_ERROR_TT | bench stopped | DENSITY_ERROR_FF | pending |
+| fvf_stability (deg) | at least 45 | 73.7 | no operating point | 75.4 | pending |
+| rail_stability (deg) | at least 45 | 65.6 (optimistic) | no operating point | 71.9 (optimistic) | pending |
+| startup (us) | at most 50 | 30.1 | 35.1 | 22.3 | met |
+| model_agreement (%) | at most 2 | not built | | | pending |
+| logic_bench, logic_reset, flow rows | | not built | | | pending |
+
+The rail margins come from an .ac analysis that linearises the ring at its trip points, which damps the
+rail pole more than a running ring does, so they overstate the margin (see `doc/design_notes.md`). The
+stretch row (56 dB on the model) is not measured.
+
+### Other figures at tt
+
+| Figure | Value | Run |
+|---|---|---|
+| Power by block: transconductor and DAC, rail and ring, shifter, counter | 5.35, 6.85, 0.08, 0.19 uW (12.5 uW in all) | `power` |
+| Trimmed code at mid-scale | 30 | `swing`, `linearity` |
+| Calibrated code in the whole circuit | CAL_CODE_TT | `convert` |
+| RCK rising edges per ring cycle | RCK_PER_CYCLE | `convert` |
+| Ring headroom at 0.9 V | 465 mV | `loop` |
+| VRAIL - V_D - abs(Vtp) | 45 mV | `loop` |
+| Relative flicker noise of M2 with one starver | 135 ppm rms, 1 Hz to 1 kHz | `noise` |
+
+### CPU time of each bench (one corner, one core)
+
+| Bench | CPU time |
+|---|---|
+CPU_ROWS
 
 ## Using it
 

@@ -116,3 +116,34 @@ ring's PMOS starve diode (16 um^2), then the PMOS starvers and the NMOS copy tha
 are the small devices that the switching-charge limit forced on the ring. The fix is a ring whose
 noise-critical area sits in always-on devices with steady drains, with small switched devices; it is not
 built yet, so the noise row stays open.
+
+## Loops
+
+**Rail margin measured on a ring at its trip points.** An .ac analysis linearises the ring at its DC point,
+where every stage sits at its trip point and draws 6.6 uA with 31 uS of conductance from the rail (tt). A
+running ring averages 2.8 uA and 5.6 uS. The extra conductance damps the rail pole, so the loop bench's
+65.6 degrees at tt is optimistic. With the running-average conductance in place of the ring (a scratch
+analysis, not a bench) the margin falls to 26 degrees, and to 1.4 degrees with a pure current sink. The
+soft rail has no bleed yet. A bleed conductance on VRAIL or more compensation at X is the fix, and the
+rail_stability row stays open until the bench measures the loop with the ring running.
+
+**No operating point at ss_cold.** At ss, -40 C, 1.08 V gmin and source stepping fail, and the transient
+operating point puts VRAIL at 9 mV and V_D at 0.13 V, so the loop bench has no figure there. The fold and
+startup benches start the ring from a transient at that corner, but the DC state shows that the soft rail
+has a second, collapsed state that the start-up must rule out.
+
+## Crossings
+
+**Ring stops or sticks at the passives crossings.** With slow transistors and fast passives (ss, -40 C,
+1.08 V, rppd and MIM bcs) the ring runs at 1.033 clocks at code 0 and 1.039 at code 63, so the DAC has lost
+its grip on the frequency. With fast transistors and slow passives (ff, 85 C, 1.32 V, wcs) the front end
+gives no RCK edge at either code (``make crossings``, fold bench). These cases are open and belong to the
+corner work.
+
+**Frequency over temperature.** At tt and a fixed code the ring runs at 1.116, 1.237 and 1.278 clocks at
+-40, 27 and 85 C (code 0), a 14.5% spread, where the plan's replica follower was meant to cancel the
+threshold term. The supply term is small: 1.2388, 1.2368 and 1.2361 clocks at 1.08, 1.20 and 1.32 V.
+
+**Timestep too small.** Decks with a relative tolerance of 1e-3 stopped with "timestep too small" at
+ss_cold and at 1.08 V (trouble at IREF or inside the M2 stack). The frequency and start-up benches keep
+1e-4. The whole-circuit deck needs 1e-3 to stay within its run time, and it stops at 119 us at ss_cold.
