@@ -52,9 +52,14 @@ def worst(windows):
 
 
 def edges_per_cycle(ring_edges, cycle_edges, start, stop):
-    """RCK rising edges for each ring cycle between start and stop."""
+    """RCK rising edges in each whole ring cycle between start and stop, averaged.
+
+    A cycle runs from one rising edge of the ring tap to the next, so the shifter's delay moves no edge
+    across a window boundary, and a correct shifter gives exactly 1.
+    """
     ring_edges, cycle_edges = np.asarray(ring_edges), np.asarray(cycle_edges)
-    cycles = np.count_nonzero((cycle_edges > start) & (cycle_edges <= stop))
-    if cycles == 0:
-        raise ValueError("no ring cycle in the window")
-    return np.count_nonzero((ring_edges > start) & (ring_edges <= stop)) / cycles
+    bounds = cycle_edges[(cycle_edges > start) & (cycle_edges <= stop)]
+    if len(bounds) < 2:
+        raise ValueError("no whole ring cycle in the window")
+    counts = np.histogram(ring_edges, bins=bounds)[0]
+    return float(counts.mean())

@@ -45,7 +45,7 @@ def ideal_run(folder, ring_clk=(1.5, 1.35, 1.65), drop_edge=False):
         "v(bs)": bs,
         "v(done)": np.where(times > 303.6e-6, VDD, 0.0),
         "v(xcore.rck)": edge_wave(times, rck_edges, 0.2e-6, stop),
-        "v(xcore.xfront.p)": 0.8 * edge_wave(times, times[rck_index], 0.2e-6, stop) / VDD,
+        "v(xcore.xfront.p)": 0.8 * edge_wave(times, times[rck_index] - 50e-9, 0.2e-6, stop) / VDD,
         "v(xcore.xfront.vrail)": np.full_like(times, 0.8),
     }
     names = list(columns)

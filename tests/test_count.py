@@ -68,4 +68,15 @@ def test_non_binary_samples_fail():
 def test_one_edge_per_cycle():
     cycles = np.arange(50) * 0.7
     assert count.edges_per_cycle(cycles + 0.01, cycles, 1.0, 30.0) == 1.0
-    assert count.edges_per_cycle(np.sort(np.concatenate([cycles, cycles + 0.3])), cycles, 1.0, 30.0) == 2.0
+    assert count.edges_per_cycle(cycles + 0.69, cycles, 1.0, 30.0) == 1.0
+    assert count.edges_per_cycle(np.sort(np.concatenate([cycles + 0.1, cycles + 0.4])), cycles, 1.0, 30.0) == 2.0
+
+
+def test_missing_edge_in_one_cycle_shows():
+    cycles = np.arange(50) * 0.7
+    assert count.edges_per_cycle(np.delete(cycles + 0.2, 20), cycles, 1.0, 30.0) < 1.0
+
+
+def test_window_without_cycles_fails():
+    with pytest.raises(ValueError, match="no whole ring cycle"):
+        count.edges_per_cycle([1.0], [0.5], 1.0, 2.0)

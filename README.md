@@ -35,22 +35,23 @@ searches it at power-up so that a process or temperature shift cannot carry the 
 
 Every figure below comes from the schematic with junction areas and estimated wire loads, from
 `signoff sim signoff/fdsm.toml BENCH --corner CORNER` on this tree (fold with `--samples 0`, that is without
-mismatch). No block is drawn yet, so no figure is from an extracted layout, and the model is not built, so
+mismatch). The whole-circuit figures (`convert`) were taken just before the soft rail's 0.2 uA bleed was
+added, which moves the ring by 0.01%. No block is drawn yet, so no figure is from an extracted layout, and the model is not built, so
 no figure is from the model. Rows marked pending stand in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | fold_code0 (clk) | 1.0 to 1.5 | 1.238 | 0.919 | 1.463 | pending |
 | fold_code63 (clk) | 1.5 to 2.0 | 1.786 | 1.330 | 2.134 | pending |
-| cal_clocks (clk) | at most 256 | CAL_CLOCKS_TT | bench stopped at 119 us | CAL_CLOCKS_FF | pending |
-| cal_density | 0.44 to 0.56 | MID_DENSITY_TT | bench stopped | MID_DENSITY_FF | pending |
+| cal_clocks (clk) | at most 256 | 240 | bench stopped at 119 us | 240 | pending |
+| cal_density | 0.44 to 0.56 | 0.516 | bench stopped | 0.516 | pending |
 | swing (clk) | 0.25 to 0.40 | 0.360 | trim stopped | trim stopped | pending |
 | inl (% of span) | at most 0.25 | 0.0685 | not run | not run | pending |
 | noise (uVrms, .noise estimate) | at most 100 | 454 | 519 | 396 | pending |
 | sndr (dB, model) | at least 46 | not built | not built | not built | pending |
-| power (uW) | at most 40 at tt | POWER_TT | | | MAIN_STATUS |
-| main_tt (density error) | at most 0.02 | DENSITY_ERROR_TT | | | MAIN_STATUS |
-| main_corners (density error) | at most 0.02 | DENSITY_ERROR_TT | bench stopped | DENSITY_ERROR_FF | pending |
+| power (uW) | at most 40 at tt | 12.4 | | 14.2 (not judged) | met |
+| main_tt (density error) | at most 0.02 | 0 | | | met |
+| main_corners (density error) | at most 0.02 | 0 | bench stopped | 0 | pending |
 | fvf_stability (deg) | at least 45 | 73.7 | no operating point | 75.4 | pending |
 | rail_stability (deg) | at least 45 | 65.6 (optimistic) | no operating point | 71.9 (optimistic) | pending |
 | startup (us) | at most 50 | 30.1 | 35.1 | 22.3 | met |
@@ -66,9 +67,11 @@ stretch row (56 dB on the model) is not measured.
 | Figure | Value | Run |
 |---|---|---|
 | Power by block: transconductor and DAC, rail and ring, shifter, counter | 5.35, 6.85, 0.08, 0.19 uW (12.5 uW in all) | `power` |
+| Ring in the whole circuit at 0.3, 0.6 and 0.9 V (clk) | 1.297, 1.484, 1.672 | `convert` |
+| Densities at 0.3, 0.6 and 0.9 V | 0.703, 0.516, 0.328 | `convert` |
 | Trimmed code at mid-scale | 30 | `swing`, `linearity` |
-| Calibrated code in the whole circuit | CAL_CODE_TT | `convert` |
-| RCK rising edges per ring cycle | RCK_PER_CYCLE | `convert` |
+| Calibrated code in the whole circuit (ff_hot: 0) | 28 | `convert` |
+| RCK rising edges per ring cycle, at 0.3, 0.6 and 0.9 V | 1.0000 each | `convert` |
 | Ring headroom at 0.9 V | 465 mV | `loop` |
 | VRAIL - V_D - abs(Vtp) | 45 mV | `loop` |
 | Relative flicker noise of M2 with one starver | 135 ppm rms, 1 Hz to 1 kHz | `noise` |
@@ -77,7 +80,18 @@ stretch row (56 dB on the model) is not measured.
 
 | Bench | CPU time |
 |---|---|
-CPU_ROWS
+| convert (whole circuit, about 600 clocks, 318 devices) | 3115 s at tt, 2861 s at ff_hot (5.2 s per simulated us) |
+| fold (two 20 us transients; 16 seeds in the row) | 163 s a seed |
+| swing (trim search and two levels) | 380 s |
+| linearity (trim search and 11 levels) | 1136 s |
+| noise (four short transients and one .noise) | 148 s |
+| startup (80 us) | 252 to 364 s |
+| loop (.ac of both loops) | 28 s |
+| power (40 us) | 206 s |
+
+These times were taken with other runs sharing the machine. The whole-circuit deck takes the loose step
+settings that counts allow (relative tolerance 1e-3). Its ring runs at 1.4818 clocks at code 28 and
+mid-scale, against 1.4807 clocks from the front-end bench at that code, a 0.08% difference.
 
 ## Using it
 
