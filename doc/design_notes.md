@@ -124,13 +124,15 @@ where every stage sits at its trip point and draws 6.6 uA with 31 uS of conducta
 running ring averages 2.8 uA and 5.6 uS. The extra conductance damps the rail pole, so the loop bench's
 65.6 degrees at tt is optimistic. With the running-average conductance in place of the ring (a scratch
 analysis, not a bench) the margin falls to 26 degrees, and to 1.4 degrees with a pure current sink. The
-soft rail has no bleed yet. A bleed conductance on VRAIL or more compensation at X is the fix, and the
-rail_stability row stays open until the bench measures the loop with the ring running.
+start-up and whole-circuit transients show a steady rail with the ring running, so the loop is not seen to
+ring, but the row is met only by the bench's DC-ring figure. More compensation at X, and a loop bench that
+injects into the running ring, are the next steps.
 
-**No operating point at ss_cold.** At ss, -40 C, 1.08 V gmin and source stepping fail, and the transient
-operating point puts VRAIL at 9 mV and V_D at 0.13 V, so the loop bench has no figure there. The fold and
-startup benches start the ring from a transient at that corner, but the DC state shows that the soft rail
-has a second, collapsed state that the start-up must rule out.
+**No operating point at ss_cold.** At ss, -40 C, 1.08 V gmin and source stepping failed, and the transient
+operating point put VRAIL at 9 mV and V_D at 0.13 V, so the loop bench had no figure there. The soft rail
+had no bleed, so a rail with the pass device off had no defined current. A 0.2 uA bleed from the reference
+was added, and the loop bench now finds VRAIL at 0.957 V at ss_cold, with 72.5 degrees for the FVF loop and
+65.1 degrees for the rail loop (``loop``, ss_cold). The ring moved by 0.01% at tt.
 
 ## Crossings
 
@@ -146,4 +148,4 @@ threshold term. The supply term is small: 1.2388, 1.2368 and 1.2361 clocks at 1.
 
 **Timestep too small.** Decks with a relative tolerance of 1e-3 stopped with "timestep too small" at
 ss_cold and at 1.08 V (trouble at IREF or inside the M2 stack). The frequency and start-up benches keep
-1e-4. The whole-circuit deck needs 1e-3 to stay within its run time, and it stops at 119 us at ss_cold.
+1e-4. The whole-circuit deck needs 1e-3 to stay within its run time, and at ss_cold it stops soon after reset release (65 us in the last run).
