@@ -36,8 +36,9 @@ searches it at power-up so that a process or temperature shift cannot carry the 
 Every figure below comes from the schematic with junction areas and estimated wire loads, from
 `signoff sim signoff/fdsm.toml BENCH --corner CORNER` on this tree (fold with `--samples 0`, that is without
 mismatch). The whole-circuit figures (`convert`) were taken just before the soft rail's 0.2 uA bleed was
-added, which moves the ring by 0.01%. No block is drawn yet, so no figure is from an extracted layout, and the model is not built, so
-no figure is from the model. Rows marked pending stand in `signoff/pending` with their reasons.
+added, which moves the ring by 0.01%. No block is drawn yet, so no figure is from an extracted layout, and
+the model is not built, so no figure is from the model. Rows marked pending stand in `signoff/pending`
+with their reasons.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -62,8 +63,8 @@ The rail margins come from an .ac analysis that linearises the ring at its trip 
 rail with 31 uS instead of the 5.6 uS of a running ring, so they overstate the margin. A scratch analysis
 with the running ring's conductance in its place gives 26 degrees at tt, while the start-up and
 whole-circuit transients show a steady rail (see `doc/design_notes.md`). Treat the rail_stability row as
-met by its bench but not yet shown with a running ring. The
-stretch row (56 dB on the model) is not measured.
+met by its bench but not yet shown with a running ring. The stretch row (56 dB on the model) is not
+measured.
 
 ### Other figures at tt
 
@@ -111,4 +112,7 @@ make          # whole circuit at typical: calibrate, then convert 0.3, 0.6 and 0
 make test     # Python and engine tests, then signoff run on every configuration in signoff/
 ```
 
-`make sim BENCH=fold CORNER=ss_cold` runs one bench at one corner while you design.
+`make sim BENCH=fold CORNER=ss_cold` runs one bench at one corner while you design, and `make crossings`
+runs the shortest benches once at the crossings of the supply, temperature and passives ranges, which CI
+does not run. The design's failures and their fixes are in `doc/design_notes.md`, and the plan's review
+findings with the tests that cover them are in `doc/design_review.rst`.
