@@ -33,31 +33,33 @@ searches it at power-up so that a process or temperature shift cannot carry the 
 
 ## Results
 
-Every figure below comes from the schematic with junction areas and estimated wire loads, from
-`signoff sim signoff/fdsm.toml BENCH --corner CORNER` on this tree (fold with `--samples 0`, that is without
-mismatch). The whole-circuit figures (`convert`) were taken just before the soft rail's 0.2 uA bleed was
-added, which moves the ring by 0.01%. No block is drawn yet, so no figure is from an extracted layout, and
-the model is not built, so no figure is from the model. Rows marked pending stand in `signoff/pending`
-with their reasons.
+Every figure below comes from the schematic with junction areas and estimated wire loads, from one run of
+`make test` (`signoff run signoff/fdsm.toml`) on this tree, which ended in `SIGNOFF OPEN`: every row that
+failed is on the pending list. Fold figures span the row's 16 mismatch seeds. No block is drawn yet, so no
+figure is from an extracted layout, and the model is not built, so no figure is from the model.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| fold_code0 (clk) | 1.0 to 1.5 | 1.238 | 0.919 | 1.463 | pending |
-| fold_code63 (clk) | 1.5 to 2.0 | 1.786 | 1.330 | 2.134 | pending |
+| fold_code0 (clk) | 1.0 to 1.5 | 1.215 to 1.277 | 0.900 to 0.955, one seed stopped | 1.406 to 1.507 | pending |
+| fold_code63 (clk) | 1.5 to 2.0 | 1.756 to 1.836 | 0.979 to 1.367 | 2.082 to 2.191 | pending |
 | cal_clocks (clk) | at most 256 | 240 | bench stopped | 240 | pending |
-| cal_density | 0.44 to 0.56 | 0.516 | bench stopped | 0.516 | pending |
+| cal_density | 0.44 to 0.56 | 0.516 | bench stopped | 0.523 | pending |
 | swing (clk) | 0.25 to 0.40 | 0.360 | trim stopped | trim stopped | pending |
-| inl (% of span) | at most 0.25 | 0.0685 | not run | not run | pending |
-| noise (uVrms, .noise estimate) | at most 100 | 454 | 519 | 396 | pending |
+| inl (% of span) | at most 0.25 | 0.092 | trim stopped | trim stopped | pending |
+| noise (uVrms, .noise estimate) | at most 100 | 454 | 519 | 395 | pending |
 | sndr (dB, model) | at least 46 | not built | not built | not built | pending |
-| power (uW) | at most 40 at tt | 12.4 | | 14.2 (not judged) | met |
+| power (uW) | at most 40 at tt | 12.7 | | 14.5 (not judged) | met |
 | main_tt (density error) | at most 0.02 | 0 | | | met |
 | main_corners (density error) | at most 0.02 | 0 | bench stopped | 0 | pending |
 | fvf_stability (deg) | at least 45 | 73.7 | 72.5 | 75.4 | met |
-| rail_stability (deg) | at least 45 | 65.6 | 65.1 | 71.9 | met, see below |
+| rail_stability (deg) | at least 45 | 65.3 | 65.1 | 71.6 | met, see below |
 | startup (us) | at most 50 | 30.1 | 35.1 | 22.3 | met |
 | model_agreement (%) | at most 2 | not built | | | pending |
 | logic_bench, logic_reset, flow rows | | not built | | | pending |
+
+"Bench stopped" means that ngspice stopped the whole-circuit transient with "timestep too small" at
+ss_cold, soon after reset release. "Trim stopped" means that the trim search's ring measurement found too
+few edges at one code, or ngspice stopped.
 
 The rail margins come from an .ac analysis that linearises the ring at its trip points, where it loads the
 rail with 31 uS instead of the 5.6 uS of a running ring, so they overstate the margin. A scratch analysis
@@ -68,6 +70,9 @@ measured.
 
 ### Other figures at tt
 
+These come from single runs of `signoff sim` on the schematic; the whole-circuit figures from `convert`
+match the CI run above.
+
 | Figure | Value | Run |
 |---|---|---|
 | Power by block: transconductor and DAC, rail and ring, shifter, counter | 5.35, 6.85, 0.08, 0.19 uW (12.5 uW in all) | `power` |
@@ -75,6 +80,7 @@ measured.
 | Densities at 0.3, 0.6 and 0.9 V | 0.703, 0.516, 0.328 | `convert` |
 | Trimmed code at mid-scale | 30 | `swing`, `linearity` |
 | Calibrated code in the whole circuit (ff_hot: 0) | 28 | `convert` |
+| Rail droop over the input span at the calibrated code | 8.5 mV | `convert` waveform, before the 0.2 uA bleed |
 | RCK rising edges per ring cycle, at 0.3, 0.6 and 0.9 V | 1.0000 each | `convert` |
 | Ring headroom at 0.9 V | 465 mV | `loop` |
 | VRAIL - V_D - abs(Vtp) | 45 mV | `loop` |
@@ -84,7 +90,7 @@ measured.
 
 | Bench | CPU time |
 |---|---|
-| convert (whole circuit, about 600 clocks, 318 devices) | 3115 s at tt, 2861 s at ff_hot (5.2 s per simulated us) |
+| convert (whole circuit, about 600 clocks, 318 devices) | 2861 to 3115 s (about 5 s per simulated us) |
 | fold (two 20 us transients; 16 seeds in the row) | 163 s a seed |
 | swing (trim search and two levels) | 380 s |
 | linearity (trim search and 11 levels) | 1136 s |
@@ -93,9 +99,11 @@ measured.
 | loop (.ac of both loops) | 28 s |
 | power (40 us) | 206 s |
 
-These times were taken with other runs sharing the machine. The whole-circuit deck takes the loose step
-settings that counts allow (relative tolerance 1e-3). Its ring runs at 1.4818 clocks at code 28 and
-mid-scale, against 1.4807 clocks from the front-end bench at that code, a 0.08% difference.
+These times were taken with other runs sharing the machine. The whole CI run (`.ci/run` on a fresh clone,
+8 cores) took 3708 s, most of it the whole-circuit deck, which runs at the three corners side by side.
+That deck takes the loose step settings that counts allow (relative tolerance 1e-3). Its ring runs at
+1.4818 clocks at code 28 and mid-scale, against 1.4807 clocks from the front-end bench at that code, a
+0.08% difference.
 
 ## Using it
 
