@@ -4,7 +4,7 @@
 .subckt fdsm_softrail_control VRAIL X VGN VBP VDD VSS
 
 * Setpoint V_D
-* 1 uA copy of the reference, same stack as the reference diode
+* 1 uA copy of the reference, at the reference diode's W/L
 XMDA VD_1 VBP VDD VDD sg13_lv_pmos w=6u l=10u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 XMDB VD_2 VBP VD_1 VDD sg13_lv_pmos w=6u l=10u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 XMDC VD_3 VBP VD_2 VDD sg13_lv_pmos w=6u l=10u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
@@ -22,7 +22,9 @@ XMWE MW_4 VGN MW_5 VSS sg13_lv_nmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.2
 XMWF MW_5 VGN VSS VSS sg13_lv_nmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * Replica follower
-* Same device as a ring timing gate, n-well on VRAIL, 0.5 uA keeps it near threshold
+* Same length and n-well as a ring timing gate, 0.5 uA keeps it near threshold. It keeps the
+* gate's width from before the timing trim (8.5u against 7.1u), since only the length and the well
+* set the threshold that the replica tracks.
 XMF F VD VRAIL VRAIL sg13_lv_pmos w=8.5u l=4u ng=1 ad=2.89p as=2.89p pd=17.68u ps=17.68u
 
 * Folded drain
@@ -70,7 +72,7 @@ XMKD K K VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.6
 XMP VRAIL X VDD VDD sg13_lv_pmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
 
 * Compensation at X
-* About 6 pF makes X the dominant pole (64 degrees at tt). It is referenced to VDD so X
+* About 6 pF makes X the dominant pole (65 degrees at tt in the loop bench). It is referenced to VDD so X
 * follows a supply step.
 XMCX VDD X VDD VDD sg13_lv_pmos w=40u l=20u ng=1 ad=13.6p as=13.6p pd=80.68u ps=80.68u
 

@@ -55,7 +55,9 @@ marked *pending* is listed in ``signoff/pending`` until it runs.
        passives crossings.
      - medium
      - Timing capacitance from thin-oxide PMOS gates, setpoint from MOS gate-source voltages.
-     - ``swing`` at the passives crossings, once outside CI: *pending*.
+     - ``swing`` at the passives crossings, once outside CI (``make crossings``): 0.295 clock at ss,
+       -40 C with bcs passives (code 63); no figure with ff and wcs passives, where the ring stops.
+       Open.
    * - DR-8
      - A stopped or runaway ring gives an all-zero or aliased bitstream and calibrates silently to 0.
      - low
@@ -71,17 +73,20 @@ marked *pending* is listed in ``signoff/pending`` until it runs.
      - Spread and swing multiply; at ss, -40 C with rppd bcs the swing reached 0.405 clock.
      - high
      - One joint budget for f and swing, swing centred at 0.32 clock.
-     - ``swing`` and ``fold`` at the passives crossings, once outside CI: *pending*.
+     - ``swing`` and ``fold`` at the passives crossings (``make crossings``): the fold is 1.033 and
+       1.039 clocks at ss with bcs passives, and the ring stops with ff and wcs passives. Open.
    * - DR-11
      - Flicker of a 7 uA M2 with L = 10 um alone gives about 139 uV at the input.
      - high
      - Control-path devices at gm/I of about 5 with a few hundred um^2 of gate, stacks of L up to 10 um.
-     - ``noise`` bench with each device's share; .noise of M2 with one starver.
+     - ``noise`` bench with each device's share; M2 with one starver gives 135 ppm rms, the starver
+       134 of it. Open.
    * - DR-12
      - With the threshold term, rail noise is amplified 4.7 to 6.5 times, so 15 uV on the rail is too much.
      - medium
      - About 5 uVrms for the rail; the ratio is printed.
-     - ``noise`` bench: df/dVRAIL over df/dVIN at each corner.
+     - ``noise`` bench: the ratio is 4.3, 2.9 and 4.9 at tt, ss_cold and ff_hot, and the rail path
+       gives 167, 108 and 190 uVrms. Open.
    * - DR-13
      - A 300 to 600 transistor deck would take 15 to 30 minutes for 600 clocks.
      - medium

@@ -80,7 +80,8 @@ match the CI run above.
 | Densities at 0.3, 0.6 and 0.9 V | 0.703, 0.516, 0.328 | `convert` |
 | Trimmed code at mid-scale | 30 | `swing`, `linearity` |
 | Calibrated code in the whole circuit (ff_hot: 0) | 28 | `convert` |
-| Rail droop over the input span at the calibrated code | 8.5 mV | `convert` waveform, before the 0.2 uA bleed |
+| Rail droop over the input span at the calibrated code | 8.1 mV (0.8267 V at 0.3 V, 0.8186 V at 0.9 V) | `convert` waveform of the CI run |
+| Rail ripple from the ring's edges, peak to peak | 16 to 21 mV | `convert` waveform of the CI run |
 | RCK rising edges per ring cycle, at 0.3, 0.6 and 0.9 V | 1.0000 each | `convert` |
 | Ring headroom at 0.9 V | 465 mV | `loop` |
 | VRAIL - V_D - abs(Vtp) | 45 mV | `loop` |

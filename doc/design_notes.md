@@ -146,6 +146,18 @@ corner work.
 -40, 27 and 85 C (code 0), a 14.5% spread, where the plan's replica follower was meant to cancel the
 threshold term. The supply term is small: 1.2388, 1.2368 and 1.2361 clocks at 1.08, 1.20 and 1.32 V.
 
+**Trim search stops at the corners.** The swing and linearity benches share a trim search whose ring
+measurement (eight periods after 6 us, relative tolerance 1e-3) finds too few RCK edges at one code at
+ff_hot, and whose ngspice run stops at code 62 at ss_cold. Both rows stay open until the search is made
+robust with the corner work.
+
+**Whole-circuit deck too slow.** The first convert run stopped at signoff's 30-minute limit, at about
+10 s of CPU per simulated microsecond. XSPICE cuts the truncation tolerance to 1 when code models are
+present. Setting ``xtrtol=4`` with ``abstol=1e-11`` and ``vntol=1e-5`` brought it to about 5.2 s per
+microsecond, and the bench's limit was raised to 100 minutes. A larger ``tmax`` did not help, and a
+relative tolerance of 2e-3 stopped the run. The deck still takes about three times the plan's 15 minutes
+of one core per corner, so CI runs for about an hour.
+
 **Timestep too small.** Decks with a relative tolerance of 1e-3 stopped with "timestep too small" at
 ss_cold and at 1.08 V (trouble at IREF or inside the M2 stack). The frequency and start-up benches keep
 1e-4. The whole-circuit deck needs 1e-3 to stay within its run time, and at ss_cold it stops soon after reset release (65 us in the last run).
