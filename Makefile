@@ -1,18 +1,22 @@
 # pulsoft build and test
 
-PYTHON ?= python3
 CONFIG := signoff/fdsm.toml
 CORNER ?= tt
 COSIM := build/cosim/fdsm_cal.vvp
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
+# Python tools live in a virtual environment of their own, because a system Python may refuse pip
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
 .PHONY: all convert test pytest signoff deps sim crossings clean
 
 # Run the whole circuit at typical: calibrate, then convert 0.3, 0.6 and 0.9 V
 all: convert
 
-convert: $(COSIM)
+convert: deps $(COSIM)
 	signoff sim $(CONFIG) convert --corner $(CORNER)
 
 # Compile the calibration engine for ngspice's d_cosim
@@ -20,9 +24,13 @@ $(COSIM): rtl/fdsm_cal.sv rtl/fdsm_cal_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ rtl/fdsm_cal_cosim.sv rtl/fdsm_cal.sv
 
-deps:
-	@$(PYTHON) -c "import numpy" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy
-	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
+# Make the environment, with the system's packages visible
+$(VENV)/ready:
+	python3 -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
+	touch $@
+
+deps: $(VENV)/ready
 
 test: pytest signoff
 
@@ -30,17 +38,17 @@ pytest: deps $(COSIM)
 	$(PYTHON) -m pytest -v tests
 
 # Judge every configuration in signoff/
-signoff: $(COSIM)
+signoff: deps $(COSIM)
 	@set -e; for config in $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml)); do \
 	    echo "signoff run $$config"; signoff run $$config; done
 
 # Run one bench at one corner while designing (make sim BENCH=fold CORNER=ss_cold)
-sim: $(COSIM)
+sim: deps $(COSIM)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Run the shortest benches once at the crossings of the ranges, outside CI
 CROSS := runs/crossings.toml
-crossings:
+crossings: deps
 	mkdir -p build
 	( for corner in tt ss_cold ff_hot ss_cold_passives_bcs ff_hot_passives_wcs; do \
 	    signoff sim $(CROSS) fold --corner $$corner --samples 0 --out build/crossings/fold_$$corner; done; \

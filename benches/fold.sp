@@ -22,24 +22,47 @@ Xfront vin iref d0 d1 d2 d3 d4 d5 rck vdd 0 fdsm_front
 * RCK load: the toggle flop, held in reset
 Xtoggle tq tqn rck tqn 0 vdd 0 sg13g2_dfrbp_1
 Cw_rck rck 0 4f
+Cw_vin vin 0 10f
+Cw_iref iref 0 10f
+
+* start the ring away from its balance point
+.ic v(xfront.xring.r0)=0
 
 .control
 set num_threads=1
 option method=gear reltol=1e-4 chgtol=1e-16
+save v(rck) v(vdd)
 
-* measure code 0 over 10 ring periods after the rail and loops settle
+* Measure code 0 over two windows of five ring periods once the rail and loops have settled.
+* A figure is printed only when the windows agree within 0.1%, so an unsettled ring fails the row.
 * A relative tolerance of 1e-3 stops these decks with "timestep too small" at some corners.
 tran 20n 20u
-meas tran period0 trig v(rck) val=0.6 rise=1 td=8u targ v(rck) val=0.6 rise=11 td=8u
-let code0_clk = 10 / period0 / 1e6
-echo "code0_clk = $&code0_clk"
+let half = mean(v(vdd))/2
+meas tran first0 trig v(rck) val=$&half rise=1 td=8u targ v(rck) val=$&half rise=6 td=8u
+meas tran second0 trig v(rck) val=$&half rise=6 td=8u targ v(rck) val=$&half rise=11 td=8u
+let drift0 = abs(first0/second0 - 1)
+echo "drift_code0 = $&drift0"
+if drift0 < 1e-3
+  let code0_clk = 10 / (first0 + second0) / 1e6
+  echo "code0_clk = $&code0_clk"
+else
+  echo "error: the ring at code 0 has not settled (windows differ by $&drift0)"
+end
 
-* measure code 63
+* Measure code 63
 alterparam bits=1
 reset
 tran 20n 20u
-meas tran period63 trig v(rck) val=0.6 rise=1 td=8u targ v(rck) val=0.6 rise=11 td=8u
-let code63_clk = 10 / period63 / 1e6
-echo "code63_clk = $&code63_clk"
+let half = mean(v(vdd))/2
+meas tran first63 trig v(rck) val=$&half rise=1 td=8u targ v(rck) val=$&half rise=6 td=8u
+meas tran second63 trig v(rck) val=$&half rise=6 td=8u targ v(rck) val=$&half rise=11 td=8u
+let drift63 = abs(first63/second63 - 1)
+echo "drift_code63 = $&drift63"
+if drift63 < 1e-3
+  let code63_clk = 10 / (first63 + second63) / 1e6
+  echo "code63_clk = $&code63_clk"
+else
+  echo "error: the ring at code 63 has not settled (windows differ by $&drift63)"
+end
 .endc
 .end

@@ -17,6 +17,8 @@ TRIM = {"reltol": "1e-3", "first_us": 6.0, "settle_us": 0.0, "periods": 8}
 LEVELS = {"reltol": "1e-4", "first_us": 8.0, "settle_us": 5.0, "periods": 10}
 # longest ring period the windows allow for, at code 0 and the lowest input
 PERIOD_US = 1.1
+# largest difference between the two halves of a window that counts as settled
+SETTLED = 1e-3
 
 DECK = """Front end ring frequency
 .include {header}
@@ -35,6 +37,10 @@ Xfront vin iref d0 d1 d2 d3 d4 d5 rck vdd 0 fdsm_front
 Xtoggle tq tqn rck tqn 0 vdd 0 sg13g2_dfrbp_1
 Cw_rck rck 0 4f
 Cw_vin vin 0 10f
+Cw_iref iref 0 10f
+
+* start the ring away from its balance point
+.ic v(xfront.xring.r0)=0
 
 .control
 set num_threads=1
@@ -45,9 +51,12 @@ tran 20n {stop}u
 .end
 """
 
-MEASURE = """meas tran period{index} trig v(rck) val={half} rise=1 td={start}u targ v(rck) val={half} rise={last} td={start}u
-let clk{index} = {periods} / period{index} / 1e6
+MEASURE = """meas tran first{index} trig v(rck) val={half} rise=1 td={start}u targ v(rck) val={half} rise={middle} td={start}u
+meas tran second{index} trig v(rck) val={half} rise={middle} td={start}u targ v(rck) val={half} rise={last} td={start}u
+let clk{index} = {periods} / (first{index} + second{index}) / 1e6
+let drift{index} = abs(first{index} / second{index} - 1)
 echo "f_clk {label} $&clk{index}"
+echo "f_drift {label} $&drift{index}"
 """
 
 
@@ -69,7 +78,7 @@ def frequencies(code, levels, name, settings=LEVELS):
         label = f"{level:.4f}"
         labels.append(label)
         measures.append(MEASURE.format(index=index, half=vdd / 2, start=f"{start:.3f}", last=settings["periods"] + 1,
-                                       periods=settings["periods"], label=label))
+                                       middle=settings["periods"] // 2 + 1, periods=settings["periods"], label=label))
         starts.append(start)
 
     deck = DECK.format(
@@ -84,6 +93,11 @@ def frequencies(code, levels, name, settings=LEVELS):
     if run.returncode != 0:
         raise spiceout.SpiceError(f"ngspice exited with {run.returncode} on {path}")
     spiceout.check_log(run.stdout + run.stderr)
+
+    # Refuse a window whose two halves disagree, because the ring or its loops were still moving
+    for label, drift in zip(labels, spiceout.tagged(run.stdout, "f_drift", labels)):
+        if not drift < SETTLED:
+            raise spiceout.SpiceError(f"{name}: the ring at {label} V has not settled (halves differ by {drift:.2e})")
     return spiceout.tagged(run.stdout, "f_clk", labels)
 
 
