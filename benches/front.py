@@ -12,9 +12,8 @@ from fdsm import spiceout
 
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
-# Trim decisions need only a few tenths of a percent, input levels need tens of ppm. The trim runs
-# at 1e-4 as well, because at 1e-3 the kicked ring stops with "timestep too small" at IREF.
-TRIM = {"reltol": "1e-4", "first_us": 6.0, "settle_us": 0.0, "periods": 8}
+# Trim decisions need only a few tenths of a percent, input levels need tens of ppm.
+TRIM = {"reltol": "1e-3", "first_us": 6.0, "settle_us": 0.0, "periods": 8}
 LEVELS = {"reltol": "1e-4", "first_us": 8.0, "settle_us": 5.0, "periods": 10}
 # longest ring period the windows allow for, at code 0 and the lowest input
 PERIOD_US = 1.1

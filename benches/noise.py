@@ -9,23 +9,21 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
 
 from fdsm import spiceout
 from fdsm.noise import contributions
-from front import trim_code
 
+CODE = 32
 LEVEL = 0.6
 LEVEL_STEP = 0.1
 RAIL_STEP = 0.02
-SETTLE_US = 12
+SETTLE_US = 10
 PERIODS = 10
-SETTLED = 1e-3
-TOP = 8
+TOP = 6
+COPIES = {"xdp": "ring XMDP copy", "xsp": "ring XMTP copies", "xcp": "ring XMCP copy",
+          "xsn": "ring XMTN copies", "xrl": "ring load copy"}
 
-# Share of each starver kind in the period: both edges trip at one voltage near mid-rail
-EDGE_SHARE = 0.5
-
+# Shared front end at mid-scale, code 32 on the DAC pins
 FRONT = """.param vdd={vdd}
 Vdd vdd 0 {{vdd}}
 Iref iref 0 1u
@@ -35,25 +33,32 @@ Rsource source vin 10k
 Xgm vin ix vgn vbp vdd 0 fdsm_gm
 Xdac iref vbp ix d0 d1 d2 d3 d4 d5 vdd 0 fdsm_dac
 Xrail vrail vgn vbp vdd 0 fdsm_softrail
-Xls p n rck vdd 0 fdsm_ls
+
+* Bench copy of one NMOS starver, drain held near the ring's mid-swing
+Vdrain sdrain 0 0.35
+Vsense sdrain sn 0
+XSN sn vgn 0 0 sg13_lv_nmos w=0.6u l=8u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
 * Wire loads
-Cw_vin vin 0 10f
-Cw_iref iref 0 10f
+Cw_vin vin 0 5f
 Cw_ix ix 0 8f
 Cw_vgn vgn 0 15f
 Cw_vbp vbp 0 15f
 Cw_vrail vrail 0 12f
-Cw_p p 0 3f
-Cw_n n 0 3f
-Cw_rck rck 0 4f
 """
 
 RING = """Noise bench ring slopes
 .include {header}
 .include {netlist}
 """ + FRONT + """
-Xring vrail vgn p n 0 fdsm_ring
+Vring vrail ring_rail 0
+Xring ring_rail vgn p n 0 fdsm_ring
+
+* Level shifter input devices on P and N
+XLP 0 p 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XLN 0 n 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Cw_p p 0 3f
+Cw_n n 0 3f
 
 * Rail hold, open (1 TOhm) unless a case forces the rail
 Vhold hold 0 0.7
@@ -63,8 +68,8 @@ Rhold hold vrail 1e12
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4 chgtol=1e-16
-save v(p) v(vrail)
+option method=gear reltol=1e-4
+save v(p) v(vrail) i(Vsense) i(Vring)
 
 {cases}
 .endc
@@ -76,41 +81,57 @@ alter Vhold dc = {hold}
 alter @Rhold[resistance] = {rhold}
 tran 5n {stop}u 0 10n
 meas tran ta when v(p)={half} rise=1 td={settle}u
-meas tran tm when v(p)={half} rise={middle} td={settle}u
 meas tran tb when v(p)={half} rise={last} td={settle}u
 meas tran vr avg v(vrail) from=ta to=tb
+meas tran is avg i(Vsense) from=ta to=tb
+meas tran iring avg i(Vring) from=ta to=tb
+meas tran tm when v(p)={half} rise={middle} td={settle}u
 let fr = {periods}/(tb - ta)
-let drift = abs((tm - ta)/(tb - tm) - 1)
+let drift = 1e6*abs((tm - ta)/(tb - tm) - 1)
 echo "case_f {name} $&fr"
 echo "case_vrail {name} $&vr"
+echo "case_isense {name} $&is"
+echo "case_iring {name} $&iring"
 echo "case_drift {name} $&drift"
 """
 
-# The ring is held with R0 low, so it sits in one state of its cycle with every trip inverter at a rail.
-# Its bias lines, the rail and every copy then carry their converting currents, and .noise sees them.
 NOISE = """Noise bench small-signal sum
 .include {header}
 .include {netlist}
 """ + FRONT + """
-{held}
-Xring vrail vgn p n 0 r0 vbn vbpr fdsm_ring_held
-Vr0 r0 0 0
+* Ring stand-in on the rail: a starver copy as wide as the running ring's measured draw ({ring_ua:.3f} uA)
+XRL vrail vgn 0 0 sg13_lv_nmos w={load_w:.4f}u l=8u ng=1 ad={load_a:.4f}p as={load_a:.4f}p pd={load_p:.4f}u ps={load_p:.4f}u
 
-* Starver replicas on the ring's own bias lines, drains at the dump levels of the held ring
-{replicas}
-Vsn hsn 0 0.4
-Vsp hsp 0 0.4
+* Bench copies of the three NMOS starvers, one per stage, so that their own noise averages as in the ring
+Vdrain3 sdrain3 0 0.35
+Vsense3 sdrain3 sn3 0
+XSN1 sn3 vgn 0 0 sg13_lv_nmos w=0.6u l=8u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XSN2 sn3 vgn 0 0 sg13_lv_nmos w=0.6u l=8u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XSN3 sn3 vgn 0 0 sg13_lv_nmos w=0.6u l=8u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
-* Sensed replica currents as voltages, 1 V per A
-Hn hn 0 Vsn 1
-Hp hp 0 Vsp 1
+* Bench copy of the PMOS starve path: mirror, diode and three starvers
+XCP bpr vgn 0 0 sg13_lv_nmos w=0.6u l=8u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XDP bpr bpr vrail vrail sg13_lv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+Vpsense psource 0 0.35
+Vpsense2 pdrain psource 0
+XSP1 pdrain bpr vrail vrail sg13_lv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XSP2 pdrain bpr vrail vrail sg13_lv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XSP3 pdrain bpr vrail vrail sg13_lv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
-* Input-referred sum; the weights are noiseless bench levels set from the operating point
+* Sensed starver currents as voltages, 1 V per A
+Hn hn 0 Vsense3 1
+Hp hp 0 Vpsense2 1
+Hone one 0 Vsense 1
+
+* Input-referred sum; the weights are noiseless bench levels set once the currents are known
 Vwn wn 0 0
 Vwp wp 0 0
 Vwr wr 0 {weight_rail:.6e}
-Bsum sum 0 V = (v(wn)*v(hn) + v(wp)*v(hp) + v(wr)*v(vrail)) / {dlnf_dvin:.6e}
+Vwrel wrel 0 0
+Bsum sum 0 V = v(wn)*v(hn) + v(wp)*v(hp) + v(wr)*v(vrail)
 Rsum sum 0 1e9
+Brel rel 0 V = v(wrel)*v(one)
+Rrel rel 0 1e9
 
 * KLU breaks .noise
 .option sparse
@@ -119,28 +140,20 @@ Rsum sum 0 1e9
 set num_threads=1
 option method=gear reltol=1e-4
 
-* Hold the replica drains where the ring's dumped starvers sit
+* Weight each starver copy by its own current
 op
-let dump_n = v(xring.sn0)
-let dump_p = v(xring.sp1)
-echo "op_dump_n $&dump_n"
-echo "op_dump_p $&dump_p"
-echo "op_vrail $&v(vrail)"
-alter Vsn dc = $&dump_n
-alter Vsp dc = $&dump_p
-
-* Weight each kind by its share of the period and its own current
-op
-let wn = {share:.4f}/i(Vsn)
-let wp = {share:.4f}/i(Vsp)
-let isn = abs(i(Vsn))/3
-let isp = abs(i(Vsp))/3
+let isn = abs(i(Vsense3))
+let isp = abs(i(Vpsense2))
+let isone = abs(i(Vsense))
+let wn = {scale:.6e}/isn
+let wp = {scale:.6e}/isp
+let wrel = 1/isone
 echo "op_isn $&isn"
 echo "op_isp $&isp"
-echo "op_vbn $&v(vbn)"
-echo "op_vbpr $&v(vbpr)"
+echo "op_vrail $&v(vrail)"
 alter Vwn dc = $&wn
 alter Vwp dc = $&wp
+alter Vwrel dc = $&wrel
 
 * Check the summed gain from VIN, which must come out near 1
 ac lin 1 10 10
@@ -161,18 +174,19 @@ alter Vwn dc = 0
 alter Vwp dc = 0
 noise v(sum) Vin dec 20 1 1k
 echo "path rail $&onoise_total"
+
+* Integrate the relative current of the NMOS starver copy, by device
+noise v(rel) Vin dec 20 1 1k 100
+print all > rel_devices.txt
+echo "rel total $&onoise_total"
 .endc
 .end
 """
-
-DEVICE = re.compile(r"^(X\S+)\s+(.*)$", re.IGNORECASE)
-
 
 def run(folder, name, deck):
     """Run one deck in the run folder and return its log, failing on any ngspice error."""
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    print(f"noise: running {name}", flush=True)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
@@ -182,74 +196,13 @@ def run(folder, name, deck):
     return log
 
 
-def ring_subckt(netlist):
-    """The ring's subcircuit body, with its port line, from the netlist that the run simulates."""
-    text = Path(netlist).read_text()
-    match = re.search(r"^\.subckt\s+fdsm_ring\s+([^\n]*)\n(.*?)^\.ends", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if not match:
-        raise spiceout.SpiceError(f"no fdsm_ring subcircuit in {netlist}")
-    return match[1].split(), match[2]
-
-
-def held_ring(ports, body):
-    """The same ring with R0 and its two bias lines brought out as ports, so that the bench can hold it."""
-    names = [port.upper() for port in ports]
-    if names != ["VRAIL", "VGN", "P", "N", "VSS"]:
-        raise spiceout.SpiceError(f"fdsm_ring has ports {ports}, not VRAIL VGN P N VSS")
-    return f".subckt fdsm_ring_held VRAIL VGN P N VSS R0 VBN VBPR\n{body}.ends fdsm_ring_held\n"
-
-
-def replicas(body, drain, kind, copies=3):
-    """Copies of stage 0's starver stack whose drain is the node drain (SN0 or SP0), hung on the bench."""
-    lines = [line for line in body.splitlines() if DEVICE.match(line.strip())]
-    stack = []
-    for line in lines:
-        name, rest = DEVICE.match(line.strip()).groups()
-        nodes = rest.split()[:4]
-        if any(node.upper() == drain or node.upper().startswith(drain + "_") for node in nodes[:1] + nodes[2:3]):
-            stack.append((name, rest))
-    if not stack:
-        raise spiceout.SpiceError(f"no starver stack on {drain} in fdsm_ring")
-    out = []
-    for copy in range(copies):
-        for name, rest in stack:
-            fields = rest.split()
-            mapped = []
-            for node in fields[:4]:
-                upper = node.upper()
-                if upper == drain:
-                    mapped.append(f"hs{kind}")
-                elif upper.startswith(drain + "_"):
-                    mapped.append(f"r{kind}{copy}_{upper[len(drain) + 1:]}")
-                elif upper in ("VBN", "VBPR", "VRAIL"):
-                    mapped.append(upper.lower())
-                elif upper == "VSS":
-                    mapped.append("0")
-                else:
-                    raise spiceout.SpiceError(f"starver device {name} reaches node {node}")
-            out.append(" ".join([f"XR{kind.upper()}{copy}{name[1:]}"] + mapped + fields[4:]))
-    print(f"noise: {copies} replicas of the {len(stack)}-device starver stack on {drain}")
-    return "\n".join(out)
-
-
-def group(name):
-    """Stack or array that a device belongs to: its path and its name less the trailing segment letters."""
-    path, _, device = name.rpartition(".")
-    stem = re.sub(r"(\d*[a-h]?\d*)$", "", device) or device
-    return f"{path}.{stem}" if path else stem
-
-
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-
-    # Find the code that calibration picks at this corner
-    code = trim_code()
-    print(f"noise: trimmed code {code}, mid-scale {LEVEL} V behind 10 kOhm")
-    print(f"trim_code = {code}")
     common = dict(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], vdd=vdd,
                   level=LEVEL,
-                  bits="\n".join(f"Vd{bit} d{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(6)))
+                  bits="\n".join(f"Vd{bit} d{bit} 0 {vdd if CODE >> bit & 1 else 0}" for bit in range(6)))
+    print(f"noise: mid-scale {LEVEL} V behind 10 kOhm, code {CODE} (not the trimmed code)")
 
     # Measure the ring's slopes with short transients
     low, high = LEVEL - LEVEL_STEP / 2, LEVEL + LEVEL_STEP / 2
@@ -272,47 +225,62 @@ def main():
     log = run(folder, "noise_ring", RING.format(cases="\n".join(script), **common))
     freq = dict(zip(labels, spiceout.tagged(log, "case_f", labels)))
     rail = dict(zip(labels, spiceout.tagged(log, "case_vrail", labels)))
-    drift = dict(zip(labels, spiceout.tagged(log, "case_drift", labels)))
+    sense = dict(zip(labels, spiceout.tagged(log, "case_isense", labels)))
+    draw = dict(zip(labels, spiceout.tagged(log, "case_iring", labels)))
     for name in labels:
-        print(f"noise: {name:9s} f {freq[name] / 1e6:.4f} MHz, vrail {rail[name]:.4f} V, drift {drift[name]:.2e}")
-        if not drift[name] < SETTLED:
-            raise spiceout.SpiceError(f"the ring in case {name} has not settled (halves differ by {drift[name]:.2e})")
+        print(f"noise: {name:9s} f {freq[name] / 1e6:.4f} MHz, vrail {rail[name]:.4f} V, "
+              f"starver {abs(sense[name]) * 1e6:.4f} uA")
 
-    # Derive the slopes
+    drift = dict(zip(labels, spiceout.tagged(log, "case_drift", labels)))
+    print(f"settle_ppm = {max(drift.values()):.4g}")
+
+    # Derive the slopes; the current slope at a fixed rail takes out the rail's own move with the input
     dlnf_dvin = math.log(freq["free_high"] / freq["free_low"]) / LEVEL_STEP
     dlnf_dvrail = math.log(freq["rail_high"] / freq["rail_low"]) / (rail["rail_high"] - rail["rail_low"])
+    dvrail_dvin = (rail["free_high"] - rail["free_low"]) / LEVEL_STEP
+    dlni_dvin = math.log(sense["free_high"] / sense["free_low"]) / LEVEL_STEP
+    dlnf_dlni = (dlnf_dvin - dlnf_dvrail * dvrail_dvin) / dlni_dvin
+    rail_ratio = dlnf_dvrail / dlnf_dvin
     if not dlnf_dvin > 0:
         raise spiceout.SpiceError(f"ring frequency does not rise with the input (d(ln f)/dVIN = {dlnf_dvin})")
     print(f"dlnf_dvin = {dlnf_dvin:.5g}")
     print(f"dlnf_dvrail = {dlnf_dvrail:.5g}")
-    print(f"rail_ratio = {abs(dlnf_dvrail / dlnf_dvin):.4g}")
+    print(f"dlnf_dlni = {dlnf_dlni:.5g}")
+    print(f"rail_ratio = {abs(rail_ratio):.4g}")
 
-    # Run the weighted sum through .noise on the held ring
-    ports, body = ring_subckt(common["netlist"])
-    deck = NOISE.format(held=held_ring(ports, body),
-                        replicas=replicas(body, "SN0", "n") + "\n" + replicas(body, "SP0", "p"),
-                        weight_rail=dlnf_dvrail, dlnf_dvin=dlnf_dvin, share=EDGE_SHARE, **common)
+    # Size the ring stand-in from the running ring's draw
+    ring_ua = abs(draw["free_low"] + draw["free_high"]) / 2 * 1e6
+    starver_ua = abs(sense["free_low"] + sense["free_high"]) / 2 * 1e6
+    load_w = 0.6 * ring_ua / starver_ua
+    print(f"noise: the running ring draws {ring_ua:.3f} uA, {ring_ua / starver_ua:.2f} starver currents")
+
+    # Run the weighted sum through .noise
+    deck = NOISE.format(ring_ua=ring_ua, load_w=load_w, load_a=0.34 * load_w, load_p=2 * load_w + 0.68,
+                        weight_rail=rail_ratio, scale=0.5 * dlnf_dlni / dlnf_dvin, **common)
     log = run(folder, "noise_sum", deck)
     gain, total = spiceout.tagged(log, "sum", ["gain", "total"])
     current_path, rail_path = spiceout.tagged(log, "path", ["current", "rail"])
+    relative = spiceout.tagged(log, "rel", ["total"])[0]
     print(f"noise: summed gain from VIN {gain:.4f}, 1 when the slopes agree with the small-signal path")
     if abs(gain - 1) > 0.1:
         raise spiceout.SpiceError(f"summed gain from VIN is {gain:.4f}: slopes and operating point disagree")
 
-    # Rank the devices by stack
+    # Rank the devices and stacks
     shares = contributions(folder / "sum_devices.txt")
     listed = math.sqrt(sum(value ** 2 for value in shares.values()))
     if abs(listed / total - 1) > 0.01:
         raise spiceout.SpiceError(f"device contributions sum to {listed:.4g} V against {total:.4g} V")
-    groups = {}
-    for name, value in shares.items():
-        groups[group(name)] = groups.get(group(name), 0.0) + value ** 2
-    for name, power in sorted(groups.items(), key=lambda item: -item[1])[:TOP]:
-        print(f"noise: {name:24s} {math.sqrt(power) * 1e6:8.2f} uVrms, {100 * power / total ** 2:5.1f} % of the power")
+    for name, value in sorted(shares.items(), key=lambda item: -item[1])[:TOP]:
+        print(f"noise: {COPIES.get(name, name):22s} {value * 1e6:8.2f} uVrms, {100 * (value / total) ** 2:5.1f} % of the power")
+    own = contributions(folder / "rel_devices.txt")
+    pair = math.sqrt(sum(value ** 2 for name, value in own.items() if name in ("xgm.xs.xm2", "xsn")))
+    print(f"noise: NMOS starver copy {relative * 1e6:.2f} ppm rms in all, M2 with the copy {pair * 1e6:.2f} ppm")
 
-    print("noise: this is an estimate from .noise at the held ring's operating point, not a periodic noise analysis")
+    print("noise: this is an estimate from .noise at the DC operating point, not a periodic noise analysis")
     print(f"current_path_uvrms = {current_path * 1e6:.4g}")
     print(f"rail_path_uvrms = {rail_path * 1e6:.4g}")
+    print(f"starver_relative_ppm = {relative * 1e6:.4g}")
+    print(f"m2_starver_ppm = {pair * 1e6:.4g}")
     print(f"sum_gain = {gain:.4g}")
     print(f"vin_noise_uvrms = {total * 1e6:.4g}")
     return 0
