@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it and were given only the
 requirements and the plan. They worked concrete cases through it and reported the faults that they could
-show. A second reading of the revised plan added the last three rows. Each row gives the failing case, its
-severity, the fix now in the design (or the reason for none) and the test or run that covers it. A test
-marked *pending* is listed in ``signoff/pending`` until it runs.
+show. A second reading of the revised plan added rows R2-1 to R2-3, and the reading of the first circuit
+added DR-17 to DR-32. Each row gives the failing case, its severity, the fix (or the reason for none) and
+the test or run that covers it. A test marked *pending* is listed in ``signoff/pending`` until it runs.
+Where the fix is in the second circuit, which is kept in the history and does not convert yet, the row
+says so, and the converting circuit still has the fault.
 
 .. list-table::
    :header-rows: 1
@@ -138,3 +140,83 @@ marked *pending* is listed in ``signoff/pending`` until it runs.
        mid-scale before it releases reset.
      - Engine testbench (``busy`` in reset); ``convert``, whose host asks for 0.9 V from power-up and
        is held at mid-scale by ``busy``.
+   * - DR-17
+     - The ring's copy paired unlike devices, so the copy ratio moved to 0.82 and 1.15 of tt at ss_cold and ff_hot.
+     - high
+     - Every copy is a count of one NMOS unit (four 4u/10u in series): M2 eight units, the ring two, the droop copy three.
+     - Second circuit only, not converting yet: ``ring_freq`` ring diode over M2 0.2491, 0.2490 and 0.2484 at tt, ss_cold and ff_hot (target 0.25). Fold rows *pending*.
+   * - DR-18
+     - With the switches as trip devices the rising and falling trips differ, so the period follows Vtn.
+     - medium
+     - Two VRAIL trip inverters per stage, so both edges trip at one voltage.
+     - Second circuit only, not converting yet: Q/I on a held replica rail 1.507 and 1.513 clocks at sf and fs (27 C), 0.5% apart (scratch run of ``ring_freq``).
+   * - DR-19
+     - The rail margin came from an .ac of a ring parked at its trip points (65 degrees against 26 running).
+     - high
+     - cap_cmim at X, a longer pass device, and the margin from a step into X around the running ring.
+     - Second circuit only, not converting yet: ``loop_rail`` shows no overshoot at tt, ss_cold and ff_hot (bound 76.3 degrees, crossover 85, 57, 90 kHz). The converting circuit's row still reads the .ac figure.
+   * - DR-20
+     - At ff_hot calibration picked code 0, where M1 kept 47 mV against 138 mV.
+     - high
+     - M2 near gm/I of 10 as eight units, a PMOS follower, and the window checked at codes 0 and 63, inputs 0.3 and 0.9 V.
+     - Second circuit only, not converting yet: ``gm_dc`` M1 margin at least 139, 204 and 70 mV at tt, ss_cold and ff_hot over the four points.
+   * - DR-21
+     - Frequency benches started the ring from its balance point, so it idled and the trim found too few edges.
+     - medium
+     - An initial condition on R0, and a window whose two halves must agree within 0.1% before a figure is printed.
+     - ``fold`` and the trim search of ``swing``, ``linearity`` (converting circuit). The second circuit needs a current kick instead (design notes).
+   * - DR-22
+     - The noise bench ran at code 32 with pinned starver drains and counted a stand-in's flicker.
+     - medium
+     - Trim first, hold the real ring in one state, count replicas of its own starvers on its own bias lines.
+     - Second circuit only, not converting yet: written for the steered ring; the converting circuit's noise bench is unchanged. Noise row *pending*.
+   * - DR-23
+     - The whole-circuit deck took 52 minutes a corner and CI 62 minutes.
+     - medium
+     - Fewer series segments and matched arrays written as multi-finger devices.
+     - Not solved: the second circuit costs about 10 s of CPU per simulated microsecond in the front end, against 4 s (design notes).
+   * - DR-24
+     - An externally managed system Python refuses pip, so CI failed before any test.
+     - medium
+     - ``make`` builds build/venv with the system's packages visible and installs numpy, pytest and matplotlib there.
+     - ``.ci/run`` on a fresh clone with ``/usr/bin/python3`` (externally managed) first on the path.
+   * - DR-25
+     - The SNDR tests could not see distortion, and a short record was accepted.
+     - medium
+     - Not built yet: it comes with the model.
+     - *pending* with the model.
+   * - DR-26
+     - The range flag missed a search that ended at code 63 with density 0.63.
+     - low
+     - Not built yet: it comes with the engine's logic bench.
+     - *pending* with the logic bench.
+   * - DR-27
+     - Unit copies on VGN left saturation at ff_hot.
+     - high
+     - M2 and its unit near gm/I of 10, every copy's drain margin printed.
+     - Second circuit only, not converting yet: droop copy 137 mV (``loop_rail``, ff_hot), a unit with its drain at 0.3 V 41 mV (``gm_dc``, ff_hot), the ring's copy -12 mV at 1.25 times the current (``ring_freq``, ff_hot). Open.
+   * - DR-28
+     - The diode-to-starver step paired unlike devices and the NMOS starvers took VGN.
+     - high
+     - Each diode is one of its starvers' own devices; no starver takes VGN.
+     - Second circuit only, not converting yet: ``ring_freq`` starver over diode 0.971 (NMOS) and 0.987 (PMOS) mid-ramp at tt, within 0.4% over the corners.
+   * - DR-29
+     - Small switched starvers could not meet the noise budget.
+     - high
+     - Always-on starvers steered between node and dump, with the noise area in them.
+     - Second circuit only, not converting yet: scratch .noise gives 33 and 48 ppm for one NMOS and one PMOS starver, and about 60 ppm from the shared PMOS diode. Noise row *pending*.
+   * - DR-30
+     - Compensating the rail at X needed about 70 pF and slewed for 60 to 100 us at start-up.
+     - medium
+     - 10 pF of cap_cmim at X, a pass device of lower gm, load followers and a start-up pull-down on X.
+     - Second circuit only, not converting yet: ``startup`` 30.7, 32.4 and 34.0 us at tt, ss_cold and ff_hot.
+   * - DR-31
+     - A 1/30 droop copy made of M2's unit would be 240 devices in series.
+     - high
+     - A 10 uA setpoint into 48 kOhm of rppd and rsil, so the droop copy is three units (18 kOhm of droop per ampere).
+     - Second circuit only, not converting yet: ``loop_rail`` V_D 0.420, 0.441 and 0.385 V at tt, ss_cold and ff_hot.
+   * - DR-32
+     - The steered ring shows the swing charge's fall from -40 to 85 C.
+     - medium
+     - rsil makes 23% of R_D, so V_D rises with temperature.
+     - Second circuit only, not converting yet: ring at a fixed current 0.991 and 1.004 of its 27 C value at -40 and 85 C (``loop_rail --at temp``, tt).

@@ -106,11 +106,45 @@ That deck takes the loose step settings that counts allow (relative tolerance 1e
 1.4818 clocks at code 28 and mid-scale, against 1.4807 clocks from the front-end bench at that code, a
 0.08% difference.
 
+## Second circuit
+
+A second circuit answers the corner findings of the design review: every copy of the control current is a
+count of one NMOS unit (four 4u/10u devices in series), the ring's starvers are always on and steered between
+the node and a dump, each node trips the next stage through two VRAIL inverters, the soft rail regulates a
+10 uA setpoint across rppd and rsil with cap_cmim at its pass gate, and the DAC is a unit-cell array. It is
+kept in the history (the commit "Steered-starver ring, unit copies, regulated soft rail and unit-cell DAC,
+first cut") and is not the converting design yet, because the whole circuit finds no operating point and its
+front end costs about 10 s of CPU per simulated microsecond, which would put the whole-circuit deck past its
+time-out. Its block figures below come from single `signoff sim` runs of its own block benches on the
+schematic. None of them meets a row, because none comes from the circuit as it converts.
+
+| Figure | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|
+| M2 current at code 0 / 32 / 63, 0.6 V (uA) | 2.379 / 2.877 / 3.331 | 2.314 / 2.778 / 3.204 | 2.430 / 2.952 / 3.431 | `gm_dc` |
+| Worst M1 / M2 saturation margin over codes 0, 63 and inputs 0.3, 0.9 V (mV) | 139 / 368 | 204 / 499 | 70 / 236 | `gm_dc` |
+| Worst FVF phase margin over the same four points (deg) | 76.2 | 75.2 | 77.2 | `loop_fvf` |
+| DAC LSB (nA), carry step 31 to 32 (LSB) | 15.12, 0.984 | 14.13, 0.987 | 15.90, 0.967 | `gm_dc` |
+| Ring copy over M2 (target 0.25) | 0.2491 | 0.2490 | 0.2484 | `ring_freq` |
+| Ring Q/I on a held replica rail, relative to tt | 1.000 | 0.924 | 1.063 | `ring_freq` |
+| d(ln f)/d(ln I) at a held rail | 0.942 | 0.937 | 0.949 | `ring_freq` |
+| Copy-drain headroom at 1.25 times the current (mV) | 63 | 140 | -12 | `ring_freq` |
+| VRAIL / V_D (V) | 0.803 / 0.420 | 0.896 / 0.441 | 0.691 / 0.385 | `loop_rail` |
+| Pass-device drop at the top of the droop (V) | 0.386 | 0.173 | 0.619 | `loop_rail` |
+| Rail step response: overshoot, crossover from the rise time | none, 85 kHz | none, 57 kHz | none, 90 kHz | `loop_rail` |
+| Start-up from the supply ramp to 1% (us), soft rail before its last resistor trim | 30.7 | 32.4 | 34.0 | `startup` |
+| Soft rail supply (uW) | 16.2 | 14.2 | 18.1 | `loop_rail` |
+
+Its open faults are in `doc/design_notes.md` (Second circuit): no whole-circuit operating point, three times
+the simulation cost, a stable DC point of the ring, 12 mV short of saturation at ff_hot, and about 34 ppm of
+flicker in the shared current path against 15 ppm.
+
 ## Using it
 
 You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 with its XSPICE code models
-and Icarus Verilog's `ivlng` library, Icarus Verilog 13, Python 3 with NumPy, and `signoff`, the project's
-sign-off command. `signoff` judges every row of the specification from the project's benches. Only a run
+and Icarus Verilog's `ivlng` library, Icarus Verilog 13, Python 3 with its `venv` module, and `signoff`, the
+project's sign-off command. `make` builds its own Python environment in `build/venv`, with the system's
+packages visible, and installs NumPy, pytest and matplotlib there, so a system Python that refuses `pip`
+still works. `signoff` judges every row of the specification from the project's benches. Only a run
 whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on
 the pending list in `signoff/pending`.
 

@@ -161,3 +161,69 @@ of one core per corner, so CI runs for about an hour.
 **Timestep too small.** Decks with a relative tolerance of 1e-3 stopped with "timestep too small" at
 ss_cold and at 1.08 V (trouble at IREF or inside the M2 stack). The frequency and start-up benches keep
 1e-4. The whole-circuit deck needs 1e-3 to stay within its run time, and at ss_cold it stops soon after reset release (65 us in the last run).
+
+## Second circuit (steered ring, unit copies, regulated soft rail)
+
+The second circuit answers findings DR-17 to DR-32 and is kept in the history as the commit "Steered-starver
+ring, unit copies, regulated soft rail and unit-cell DAC, first cut", followed by the commit that puts the
+first cut back. Each block works on its own bench at tt, ss_cold and ff_hot (schematic), but the whole circuit
+does not convert yet, so the first cut stays the converting design. The entries below are the failures met
+while building it.
+
+**NMOS follower impossible with the shared unit.** With M2 as eight units of four 4u/10u devices in series,
+VGN sits only 0.28 V above ground at ff_hot and 0.33 V at tt (scratch operating point), less than the
+saturation voltages of M2 and an NMOS follower plus 50 mV each. The follower M1 became a PMOS (20u/2u) with
+its n-well on IX, so IX sits above VGN and I0 carries M1's bias. IX is set to VBN + R4 I4 with a twin of M1,
+so IX tracks VGN over the corners (M1 keeps 70 mV at ff_hot, code 63, 0.9 V, ``gm_dc``).
+
+**FVF margin with a long follower.** M1 at 10u/10u gave 46.6 degrees at ss_cold (``loop_fvf``), because its
+gate and well capacitance on IX made the second pole. M1 at 20u/2u gives 75.2 degrees.
+
+**Divider mirrored 14:1 instead of 9:1.** A single 18u diode against a 2u output mirrors differently at the
+device edge in weak inversion (scratch operating point, tt). The DAC's 9:1 divider is built from equal 4u
+fingers.
+
+**Wide single fingers carry less per micron.** In the kit model the current per micron of a PMOS at a fixed
+V_SG falls from 0.66 uA at 12 um to 0.31 uA at 60 um, so a 2 x 30u/10u copy gave 8.1 uA instead of 10. The
+setpoint copy uses 10 um fingers (9.78 uA at tt). A matched array written as one device must therefore keep
+the unit's finger width (ng); M2 as w=32u ng=8 carries its eight units' current to within 1 ppm (scratch
+operating point, tt).
+
+**A step into V_D cannot show the rail margin.** The load followers carry V_D onto the rail ahead of the loop,
+so a step there shows 87% of itself at once. The rail bench steps 40 nA into X instead and reads the closed
+loop. It saw no overshoot at tt, ss_cold or ff_hot (crossover about 85, 57 and 90 kHz from the rise time),
+so it prints the second-order bound of 76.3 degrees.
+
+**Nodes stopped short of the rail.** Without clamps the NMOS starver's triode tail left every node 50 to
+57 mV above VSS, where the timing gate has its full capacitance, and d(ln f)/d(ln I) read 1.046 at a held
+rail (``ring_freq``, tt), a bend upwards that the droop cannot correct. Clamps gated by the next stage's tap
+finish each swing, and the figure became 0.94, a bend downwards that the droop can straighten.
+
+**The initial condition broke the operating point.** With ``.ic`` on R0 the operating point put VBP 90 mV
+and VRAIL 175 mV away from their values (tt, code 63), because the clamps fight the held node, and the front
+end then drifted for more than 20 us, so the fold windows did not settle at code 63 (tt) or at either code
+(ss_cold). A 30 ns current pulse into R0 after a clean operating point started the ring with VBP and VGN
+unmoved, and the period settled within about 5 us (scratch run, tt).
+
+**The ring keeps a stable balance point.** Without a kick the front end sat at its DC point for 30 us
+(scratch run, tt). The supply ramp starts it (``startup`` 30.7, 32.4 and 34.0 us at tt, ss_cold and ff_hot),
+but a stable DC point is a fault that the start-up row alone does not show.
+
+**Whole-circuit deck without an operating point.** The whole-circuit deck stops at its operating point with
+"timestep too small" at IREF (tt), and the trim decks stop there at a relative tolerance of 1e-3 once the
+ring is kicked. Not fixed.
+
+**Three times the simulation cost.** The steered ring needs about 1,800 timepoints per simulated microsecond
+on its own (fixed rail, tt, relative tolerance 1e-4) and the front end about 10 s of CPU per microsecond,
+against about 4 s for the first cut. Its period also moved 2% between gear and trapezoidal integration at
+the same tolerance (656.6 against 644.1 ns over the same window 3 to 6 us after the kick, scratch runs), so the step settings must be checked against a
+tight reference before a figure is taken. At this cost the whole-circuit deck would pass its time-out at
+every corner. Not fixed.
+
+**Headroom at ff_hot.** VRAIL falls to 0.67 V at 1.25 times the nominal current, VBPR to 0.245 V, and the
+top unit of the ring's copy is 12 mV short of saturation, with 20 mV left across the NMOS starver
+(``ring_freq``, ff_hot). Not fixed.
+
+**Noise of the shared path.** M2, the reference diode, I0, the DAC units, divider and turnaround give 34 ppm
+together (scratch .noise, tt), against the 15 ppm that the budget leaves them, and the single PMOS starve
+diode is estimated near 60 ppm for the ring. Not fixed.
