@@ -33,19 +33,20 @@ searches it at power-up so that a process or temperature shift cannot carry the 
 
 ## Results
 
-Every figure below comes from the schematic with junction areas and estimated wire loads, from one run of
-`make test` (`signoff run signoff/fdsm.toml`) on this tree, which ended in `SIGNOFF OPEN`: every row that
-failed is on the pending list. Fold figures span the row's 16 mismatch seeds. No block is drawn yet, so no
+Every figure below comes from the schematic of the first-cut circuit with junction areas and estimated wire
+loads, from one run of `.ci/run` (`make test`, then `signoff run signoff/fdsm.toml`) on a fresh clone of this
+tree, which ended in `SIGNOFF OPEN`: every row that failed is on the pending list. That run took 4507 s on
+8 cores, most of it the whole-circuit deck at three corners side by side. Fold figures span the row's 16 mismatch seeds. No block is drawn yet, so no
 figure is from an extracted layout, and the model is not built, so no figure is from the model.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| fold_code0 (clk) | 1.0 to 1.5 | 1.215 to 1.277 | 0.900 to 0.955, one seed stopped | 1.406 to 1.507 | pending |
-| fold_code63 (clk) | 1.5 to 2.0 | 1.756 to 1.836 | 0.979 to 1.367 | 2.082 to 2.191 | pending |
+| fold_code0 (clk) | 1.0 to 1.5 | 1.215 to 1.277 | 0.900 to 0.955, one seed stopped | 1.458 to 1.516 | pending |
+| fold_code63 (clk) | 1.5 to 2.0 | 1.756 to 1.836 | 1.306 to 1.373 | 2.111 to 2.190 | pending |
 | cal_clocks (clk) | at most 256 | 240 | bench stopped | 240 | pending |
 | cal_density | 0.44 to 0.56 | 0.516 | bench stopped | 0.523 | pending |
-| swing (clk) | 0.25 to 0.40 | 0.360 | trim stopped | trim stopped | pending |
-| inl (% of span) | at most 0.25 | 0.092 | trim stopped | trim stopped | pending |
+| swing (clk) | 0.25 to 0.40 | 0.360 (code 30) | trim stopped | 0.480 (code 1) | pending |
+| inl (% of span) | at most 0.25 | 0.080 (code 30) | trim stopped | 0.420 (code 1) | pending |
 | noise (uVrms, .noise estimate) | at most 100 | 454 | 519 | 395 | pending |
 | sndr (dB, model) | at least 46 | not built | not built | not built | pending |
 | power (uW) | at most 40 at tt | 12.7 | | 14.5 (not judged) | met |
@@ -58,8 +59,11 @@ figure is from an extracted layout, and the model is not built, so no figure is 
 | logic_bench, logic_reset, flow rows | | not built | | | pending |
 
 "Bench stopped" means that ngspice stopped the whole-circuit transient with "timestep too small" at
-ss_cold, soon after reset release. "Trim stopped" means that the trim search's ring measurement found too
-few edges at one code, or ngspice stopped.
+ss_cold, soon after reset release. "Trim stopped" means that ngspice stopped a trim deck with "timestep
+too small" at IREF (ss_cold, code 48). The fold's stopped seed (ss_cold, sample 14) gave no settled window
+at code 0. The frequency decks now start the ring from an initial condition and print a figure only once
+the two halves of a window agree within 0.1%, so the trim search now reaches ff_hot, where it ends at
+code 1 with a swing above its window.
 
 The rail margins come from an .ac analysis that linearises the ring at its trip points, where it loads the
 rail with 31 uS instead of the 5.6 uS of a running ring, so they overstate the margin. A scratch analysis
@@ -100,8 +104,10 @@ match the CI run above.
 | loop (.ac of both loops) | 28 s |
 | power (40 us) | 206 s |
 
-These times were taken with other runs sharing the machine. The whole CI run (`.ci/run` on a fresh clone,
-8 cores) took 3708 s, most of it the whole-circuit deck, which runs at the three corners side by side.
+These times were taken with other runs sharing the machine, in the run before the frequency decks gained
+their initial condition and settle check. The latest whole CI run (`.ci/run` on a fresh clone, 8 cores)
+took 4507 s, most of it the whole-circuit deck, which runs at the three corners side by side. It did not
+print each bench's CPU time, so the table above was not remeasured.
 That deck takes the loose step settings that counts allow (relative tolerance 1e-3). Its ring runs at
 1.4818 clocks at code 28 and mid-scale, against 1.4807 clocks from the front-end bench at that code, a
 0.08% difference.
@@ -133,6 +139,12 @@ schematic. None of them meets a row, because none comes from the circuit as it c
 | Rail step response: overshoot, crossover from the rise time | none, 85 kHz | none, 57 kHz | none, 90 kHz | `loop_rail` |
 | Start-up from the supply ramp to 1% (us), soft rail before its last resistor trim | 30.7 | 32.4 | 34.0 | `startup` |
 | Soft rail supply (uW) | 16.2 | 14.2 | 18.1 | `loop_rail` |
+
+Its benches took, at one corner and on one core with other runs sharing the machine: `ring_freq` about
+480 s, `loop_rail` about 240 s, `gm_dc` about 20 s, `loop_fvf` about 5 s, `startup` 640 to 860 s and `fold`
+300 to 560 s a seed. Its whole-circuit deck ran at about 8 s of CPU per simulated microsecond over its
+first 50 us at tt, once the deck was given a `.nodeset` on the reference and bias nodes and `xtrtol=2`
+(scratch copies of the deck, not in this tree), which puts the full deck near 80 minutes a corner.
 
 Its open faults are in `doc/design_notes.md` (Second circuit): no whole-circuit operating point, three times
 the simulation cost, a stable DC point of the ring, 12 mV short of saturation at ff_hot, and about 34 ppm of

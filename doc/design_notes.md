@@ -203,7 +203,9 @@ finish each swing, and the figure became 0.94, a bend downwards that the droop c
 and VRAIL 175 mV away from their values (tt, code 63), because the clamps fight the held node, and the front
 end then drifted for more than 20 us, so the fold windows did not settle at code 63 (tt) or at either code
 (ss_cold). A 30 ns current pulse into R0 after a clean operating point started the ring with VBP and VGN
-unmoved, and the period settled within about 5 us (scratch run, tt).
+unmoved, and the period settled within about 5 us (scratch run, tt). With the kick the fold bench gives
+1.2351 and 1.7375 clocks at tt, and 1.0919 clocks at code 0 at ss_cold, where code 63 needs its windows
+to open at 12 us instead of 8 us to settle (1.5083 clocks, scratch copy of the deck).
 
 **The ring keeps a stable balance point.** Without a kick the front end sat at its DC point for 30 us
 (scratch run, tt). The supply ramp starts it (``startup`` 30.7, 32.4 and 34.0 us at tt, ss_cold and ff_hot),
@@ -211,7 +213,9 @@ but a stable DC point is a fault that the start-up row alone does not show.
 
 **Whole-circuit deck without an operating point.** The whole-circuit deck stops at its operating point with
 "timestep too small" at IREF (tt), and the trim decks stop there at a relative tolerance of 1e-3 once the
-ring is kicked. Not fixed.
+ring is kicked. A ``.nodeset`` on IREF, VBP, IX, VGN and VRAIL gives the operating point, and ``xtrtol=2`` in
+place of 4 carries the transient through its first 50 us (scratch copies of the deck, tt). Neither is in
+the deck yet, and other corners were not tried.
 
 **Three times the simulation cost.** The steered ring needs about 1,800 timepoints per simulated microsecond
 on its own (fixed rail, tt, relative tolerance 1e-4) and the front end about 10 s of CPU per microsecond,
