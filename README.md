@@ -60,8 +60,8 @@ figure is from an extracted layout, and the model is not built, so no figure is 
 
 "Bench stopped" means that ngspice stopped the whole-circuit transient with "timestep too small" at
 ss_cold, soon after reset release. "Trim stopped" means that ngspice stopped a trim deck with "timestep
-too small" at IREF (ss_cold, code 48). The fold's stopped seed (ss_cold, sample 14) gave no settled window
-at code 0. The frequency decks now start the ring from an initial condition and print a figure only once
+too small" at IREF (ss_cold, code 48). At the fold's stopped seed (ss_cold, sample 14) the ring at code 0
+is so slow that its window runs past the end of the transient. The frequency decks now start the ring from an initial condition and print a figure only once
 the two halves of a window agree within 0.1%, so the trim search now reaches ff_hot, where it ends at
 code 1 with a swing above its window.
 
