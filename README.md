@@ -61,9 +61,9 @@ figure is from an extracted layout, and the model is not built, so no figure is 
 "Bench stopped" means that ngspice stopped the whole-circuit transient with "timestep too small" at
 ss_cold, soon after reset release. "Trim stopped" means that ngspice stopped a trim deck with "timestep
 too small" at IREF (ss_cold, code 48). At the fold's stopped seed (ss_cold, sample 14) the ring at code 0
-is so slow that its window runs past the end of the transient. The frequency decks now start the ring from an initial condition and print a figure only once
-the two halves of a window agree within 0.1%, so the trim search now reaches ff_hot, where it ends at
-code 1 with a swing above its window.
+is so slow that its window runs past the end of the transient. The frequency decks now start the ring
+from an initial condition and print a figure only once the two halves of a window agree within 0.1%, so
+the trim search now reaches ff_hot, where it ends at code 1 with a swing above its window.
 
 The rail margins come from an .ac analysis that linearises the ring at its trip points, where it loads the
 rail with 31 uS instead of the 5.6 uS of a running ring, so they overstate the margin. A scratch analysis
