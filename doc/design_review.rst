@@ -179,7 +179,7 @@ says so, and the converting circuit still has the fault.
      - An externally managed system Python refuses pip, so CI failed before any test.
      - medium
      - ``make`` builds build/venv with the system's packages visible and installs numpy, pytest and matplotlib there.
-     - ``.ci/run`` on a fresh clone with ``/usr/bin/python3`` (externally managed) first on the path.
+     - ``make deps`` on a fresh clone with ``/usr/bin/python3`` (externally managed) first on the path, and ``.ci/run`` on a fresh clone.
    * - DR-25
      - The SNDR tests could not see distortion, and a short record was accepted.
      - medium
