@@ -36,7 +36,8 @@ searches it at power-up so that a process or temperature shift cannot carry the 
 Every figure below comes from the schematic of the first-cut circuit with junction areas and estimated wire
 loads, from one run of `.ci/run` (`make test`, then `signoff run signoff/fdsm.toml`) on a fresh clone of this
 tree, which ended in `SIGNOFF OPEN`: every row that failed is on the pending list. That run took 4507 s on
-8 cores, most of it the whole-circuit deck at three corners side by side. Fold figures span the row's 16 mismatch seeds. No block is drawn yet, so no
+8 cores with another run sharing the machine, and a second run on this tree's code took 3742 s, most of
+it the whole-circuit deck at three corners side by side. Fold figures span the row's 16 mismatch seeds. No block is drawn yet, so no
 figure is from an extracted layout, and the model is not built, so no figure is from the model.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
