@@ -1,78 +1,291 @@
-* Soft-rail loop gain by double injection
+* Soft-rail loop margin around the running ring
 
+.include $ROOT/cells/fdsm_gm.spice
+.include $ROOT/cells/fdsm_dac.spice
 .include $ROOT/cells/fdsm_softrail.spice
+.include $ROOT/cells/fdsm_ring.spice
+.include $ROOT/cells/fdsm_ls.spice
 
-* Supply and bias stand-ins
+* Supply, reference and mid-scale input
 Vdd vdd 0 {vdd}
-Ic vdd vgn 3u
-Iref vbp 0 1u
+Iref iref 0 1u
+Vin source 0 0.6
+Rsource source vin 10k
 
-* M2 replica makes VGN
-XM2A vgn vgn m2_1 0 sg13_lv_nmos w=6u l=10u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-XM2B m2_1 vgn m2_2 0 sg13_lv_nmos w=6u l=10u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-XM2C m2_2 vgn m2_3 0 sg13_lv_nmos w=6u l=10u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-XM2D m2_3 vgn 0 0 sg13_lv_nmos w=6u l=10u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+* Code 32 through kit buffers
+Xbuf0 d0 0 vdd 0 sg13g2_buf_1
+Xbuf5 d5 vdd vdd 0 sg13g2_buf_1
 
-* Reference diode makes VBP
-XMRA vbp vbp mr_1 vdd sg13_lv_pmos w=6u l=10u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-XMRB mr_1 vbp mr_2 vdd sg13_lv_pmos w=6u l=10u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-XMRC mr_2 vbp mr_3 vdd sg13_lv_pmos w=6u l=10u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-XMRD mr_3 vbp vdd vdd sg13_lv_pmos w=6u l=10u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+* Transconductor and DAC make VGN and VBP
+Xgm vin ix vgn vbp vdd 0 fdsm_gm
+Xdac iref vbp ix d0 d0 d0 d0 d0 d5 vdd 0 fdsm_dac
 
-* Soft rail in its two halves, loop opened at the pass gate
-Xctl vrail x_drive vgn vbp vdd 0 fdsm_softrail_control
-Vinj x x_drive dc 0 ac 1
-Iinj 0 x_drive dc 0 ac 0
+* Soft rail in its two halves, with the step injected at the pass gate
+Xctl vrail x vgn vbp vdd 0 fdsm_softrail_control
 Xpas vrail x vdd 0 fdsm_softrail_pass
+Istep 0 x pwl(0 0 {tstep} 0 {tstep + 10n} {istep})
 
-* Ring as the rail's load
-Xring vrail vgn p n 0 fdsm_ring
+* Ring as the rail's load, through an ammeter
+Vring vrail ring_rail 0
+Xring ring_rail vgn p n 0 fdsm_ring
 
-* Level shifter input copy on P and N
-XLP 0 p 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XLN 0 n 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* Level shifter and the toggle flop's clock pin as the ring's load
+Xls p n rck vdd 0 fdsm_ls
+Xtoggle tq tqn rck tqn 0 vdd 0 sg13g2_dfrbp_1
+
+* Constant-current threshold of the follower (0.1 uA per square), on a supply of its own
+Vbias vb 0 {vdd}
+Ivt vtp 0 0.2125u
+XMVT vtp vtp vb vb sg13_lv_pmos w=8.5u l=4u ng=1 ad=2.89p as=2.89p pd=17.68u ps=17.68u
 
 * Wire loads
-Cw1 vrail 0 10f
-Cw2 vgn 0 5f
-Cw3 vbp 0 5f
+Cw1 vrail 0 12f
+Cw2 vgn 0 15f
+Cw3 vbp 0 15f
 Cw4 p 0 3f
 Cw5 n 0 3f
+Cw6 ix 0 8f
+Cw7 vin 0 10f
+Cw8 iref 0 10f
+Cw9 rck 0 4f
+
+* Step of 40 nA into X after 22 us of settling, 8 to 10 mV on the rail
+* At ss_cold the rail is still 0.3 mV from its final level 18 us after the ring starts, so the
+* step is made large enough to stand clear of that tail.
+.param tstep=22u istep=40n
+
+* Kick the ring out of its metastable point
+.ic v(xring.r0)=0
 
 .option method=gear reltol=1e-4
 
 .control
 set num_threads=1
-save v(x) v(x_drive) i(Vinj) v(vrail)
+save v(p) v(vrail) v(x) v(xctl.vd) v(vtp) v(vb) i(Vdd) i(Vring)
 
-* Report the operating point
-op
-let vrail_op = v(vrail)
-let x_op = v(x)
-print vrail_op x_op
+* DC margins at both ends of the input span, with the ring at its trip points
+save @n.xctl.xmwa.nsg13_lv_nmos[vds] @n.xctl.xmwa.nsg13_lv_nmos[vdss]
+save @n.xctl.xmcas.nsg13_lv_nmos[vds] @n.xctl.xmcas.nsg13_lv_nmos[vdss]
+dc Vin 0.3 0.9 0.3
+let last = length(v(vrail)) - 1
+let droop_sat_margin_mv = 1e3*(@n.xctl.xmwa.nsg13_lv_nmos[vds][last] - @n.xctl.xmwa.nsg13_lv_nmos[vdss][last])
+let droop_sat_margin_bottom_mv = 1e3*(@n.xctl.xmwa.nsg13_lv_nmos[vds][0] - @n.xctl.xmwa.nsg13_lv_nmos[vdss][0])
+let cascode_sat_margin_mv = 1e3*(@n.xctl.xmcas.nsg13_lv_nmos[vds][0] - @n.xctl.xmcas.nsg13_lv_nmos[vdss][0])
+let cascode_sat_margin_top_mv = 1e3*(@n.xctl.xmcas.nsg13_lv_nmos[vds][last] - @n.xctl.xmcas.nsg13_lv_nmos[vdss][last])
+let pass_drop_top_v = v(vb)[last] - v(vrail)[last]
+let x_top_v = v(x)[last]
+let vd_top_v = v(xctl.vd)[last]
+let vd_bottom_v = v(xctl.vd)[0]
+echo "droop_sat_margin_mv = $&droop_sat_margin_mv"
+echo "droop_sat_margin_bottom_mv = $&droop_sat_margin_bottom_mv"
+echo "cascode_sat_margin_mv = $&cascode_sat_margin_mv"
+echo "cascode_sat_margin_top_mv = $&cascode_sat_margin_top_mv"
+echo "vd_top_v = $&vd_top_v"
+echo "vd_bottom_v = $&vd_bottom_v"
+echo "pass_drop_top_v = $&pass_drop_top_v"
+echo "x_top_v = $&x_top_v"
 
-* Run the voltage injection, then the current injection
-ac dec 20 1 1g
-let va = v(x_drive)
-let vb = v(x)
-echo "voltage injection done"
-alter Vinj acmag=0
-alter Iinj acmag=1
-ac dec 20 1 1g
-let ib = -i(Vinj)
-echo "current injection done"
+* Run the ring, settle, then step the current into X
+tran 5n 42u 0 10n
+echo "transient done"
 
-* Combine both into the loop gain
-let tv = -ac1.va/ac1.vb
-let ti = -(ib - 1)/ib
-let loop = (tv*ti - 1)/(tv + ti + 2)
-let loop_db = db(loop)
-let loop_ph = 180/pi*cph(loop)
-meas ac rail_ugf_hz when loop_db=0 fall=1
-meas ac rail_phase_at_ugf find loop_ph at=rail_ugf_hz
-let rail_phase_margin_deg = 180 + rail_phase_at_ugf
-let rail_loop_gain_db = loop_db[0]
-let rail_ugf_khz = rail_ugf_hz/1000
-print rail_loop_gain_db rail_ugf_khz rail_phase_margin_deg
+* Find every ring period from the rising edges of P
+* The search stops one and a half periods before the end, so that no measure runs past the last edge.
+let tstep = 22u
+let tend = 42u
+meas tran tfirst when v(p)=0.35 rise=2
+meas tran tsecond when v(p)=0.35 rise=3
+let period = tsecond - tfirst
+let nmax = 400
+let edge = vector(nmax)
+let nedge = 0
+let tlast = 0
+let searching = 1
+while searching > 0
+  if tlast + 1.5*period > tend
+    let searching = 0
+  else
+    let tnext = tlast + 0.3*period
+    meas tran te when v(p)=0.35 rise=1 from=$&tnext
+    let edge[nedge] = te
+    let nedge = nedge + 1
+    let tlast = te
+    if nedge >= nmax
+      let searching = 0
+    end
+  end
+end
+echo "ring edges found: $&nedge"
+if nedge < 40
+  echo "error: fewer than 40 ring periods, so the ring did not run"
+  quit 1
+end
+
+* Average the rail over each period
+let nper = nedge - 1
+let tmid = vector(nper)
+let vavg = vector(nper)
+let k = 0
+while k < nper
+  let ta = edge[k]
+  let tb = edge[k + 1]
+  meas tran va avg v(vrail) from=$&ta to=$&tb
+  let tmid[k] = 0.5*(ta + tb)
+  let vavg[k] = va
+  let k = k + 1
+end
+echo "period averages done"
+
+* Operating figures over the 6 us before the step
+let t0 = tstep - 6u
+meas tran vrail_v avg v(vrail) from=$&t0 to=$&tstep
+meas tran vd_v avg v(xctl.vd) from=$&t0 to=$&tstep
+meas tran x_v avg v(x) from=$&t0 to=$&tstep
+meas tran vtp_v avg v(vtp) from=$&t0 to=$&tstep
+meas tran vb_v avg v(vb) from=$&t0 to=$&tstep
+meas tran idd_a avg i(Vdd) from=$&t0 to=$&tstep
+meas tran iring_a avg i(Vring) from=$&t0 to=$&tstep
+meas tran tone when v(p)=0.35 rise=1 from=$&t0
+meas tran tfive when v(p)=0.35 rise=5 from=$&t0
+let ring_mhz = 4/(tfive - tone)/1e6
+let pass_drop_v = $&vb_v - vrail_v
+let rail_overdrive_mv = 1e3*(vrail_v - vd_v - ($&vb_v - vtp_v))
+let ring_ua = 1e6*iring_a
+let front_ua = -1e6*idd_a
+echo "vrail_v = $&vrail_v"
+echo "vd_v = $&vd_v"
+echo "x_v = $&x_v"
+echo "pass_drop_v = $&pass_drop_v"
+echo "rail_overdrive_mv = $&rail_overdrive_mv"
+echo "ring_mhz = $&ring_mhz"
+echo "ring_draw_ua = $&ring_ua"
+echo "front_supply_ua = $&front_ua"
+
+* Baseline and final level from the period averages
+let nbase = 0
+let sbase = 0
+let nfin = 0
+let sfin = 0
+let k = 0
+while k < nper
+  if tmid[k] > t0
+    if tmid[k] < tstep
+      let sbase = sbase + vavg[k]
+      let nbase = nbase + 1
+    end
+  end
+  if tmid[k] > tend - 6u
+    let sfin = sfin + vavg[k]
+    let nfin = nfin + 1
+  end
+  let k = k + 1
+end
+let base = sbase/nbase
+let final = sfin/nfin
+let step_v = final - base
+
+* Scatter of the baseline and its drift between its two halves
+let sdev = 0
+let sfirst = 0
+let nfirst = 0
+let ssecond = 0
+let nsecond = 0
+let k = 0
+while k < nper
+  if tmid[k] > t0
+    if tmid[k] < tstep
+      let sdev = sdev + (vavg[k] - base)^2
+      if tmid[k] < t0 + 3u
+        let sfirst = sfirst + vavg[k]
+        let nfirst = nfirst + 1
+      else
+        let ssecond = ssecond + vavg[k]
+        let nsecond = nsecond + 1
+      end
+    end
+  end
+  let k = k + 1
+end
+let scatter = sqrt(sdev/nbase)
+let drift = abs(sfirst/nfirst - ssecond/nsecond)
+let step_mv = 1e3*step_v
+let scatter_mv = 1e3*scatter
+let drift_mv = 1e3*drift
+echo "rail step $&step_mv mV, baseline scatter $&scatter_mv mV, drift $&drift_mv mV"
+
+* Stop without a margin when the step is lost in the ripple or the rail was still moving
+if abs(step_v) < 20*scatter
+  echo "error: the rail step is not clear of the period-to-period scatter"
+  quit 1
+end
+if drift > 0.05*abs(step_v)
+  echo "error: the rail had not settled before the step"
+  quit 1
+end
+
+* Normalised response after the step, with its peak, rise and settling
+let ynorm = (vavg - base)/step_v
+let peak = 0
+let t10 = 0
+let t90 = 0
+let tsettle = tstep
+let k = 1
+while k < nper
+  if tmid[k] > tstep
+    if ynorm[k] > peak
+      let peak = ynorm[k]
+    end
+    if t10 = 0
+      if ynorm[k] >= 0.1
+        let t10 = tmid[k-1] + (0.1 - ynorm[k-1])*(tmid[k] - tmid[k-1])/(ynorm[k] - ynorm[k-1])
+      end
+    end
+    if t90 = 0
+      if ynorm[k] >= 0.9
+        let t90 = tmid[k-1] + (0.9 - ynorm[k-1])*(tmid[k] - tmid[k-1])/(ynorm[k] - ynorm[k-1])
+      end
+    end
+    if abs(ynorm[k] - 1) > 0.05
+      let tsettle = tmid[k]
+    end
+  end
+  let k = k + 1
+end
+if t90 = 0
+  echo "error: the rail average never reached 90% of its step"
+  quit 1
+end
+if tsettle > tend - 6u
+  echo "error: the rail average did not settle within 5% before the final window"
+  quit 1
+end
+let rise_us = 1e6*(t90 - t10)
+let settle_us = 1e6*(tsettle - tstep)
+let overshoot_mv = 1e3*(peak - 1)*abs(step_v)
+echo "rail_step_mv = $&step_mv"
+echo "rail_rise_us = $&rise_us"
+echo "rail_settle_us = $&settle_us"
+
+* Second-order estimate from the running ring's step response: damping from the overshoot,
+* then the phase margin of a two-pole loop with that damping. An overshoot within twice the
+* baseline scatter is taken as none, and the figure is then the zeta = 1 bound of 76.3 degrees.
+let mp = peak - 1
+if mp > 2*scatter/abs(step_v)
+  let lnmp = ln(mp)
+  let zeta = -lnmp/sqrt(pi^2 + lnmp^2)
+  let wn = (1 - 0.4167*zeta + 2.917*zeta^2)/(t90 - t10)
+  let crossover_khz = wn*sqrt(sqrt(1 + 4*zeta^4) - 2*zeta^2)/(2*pi)/1e3
+  echo "rail step overshoots: second-order estimate from the running ring"
+else
+  let overshoot_mv = 0
+  let zeta = 1
+  let crossover_khz = 0.35/(t90 - t10)/1e3
+  echo "rail step does not overshoot: the margin is the zeta = 1 bound, the crossover a one-pole estimate"
+end
+let rail_phase_margin_deg = 180/pi*atan(2*zeta/sqrt(sqrt(1 + 4*zeta^4) - 2*zeta^2))
+echo "rail_overshoot_mv = $&overshoot_mv"
+echo "rail_zeta = $&zeta"
+echo "rail_crossover_khz = $&crossover_khz"
+echo "rail_phase_margin_deg = $&rail_phase_margin_deg"
 .endc
 .end

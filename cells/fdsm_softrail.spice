@@ -13,13 +13,20 @@ XMDD VD VBP VD_3 VDD sg13_lv_pmos w=6u l=10u ng=1 ad=2.04p as=2.04p pd=12.68u ps
 XRD VD VSS VSS rppd w=0.5u l=920u b=0
 
 * Droop copy of the control current
-* W/L a thirtieth of M2, about 100 nA: 3 C r equals the ring's fixed delay at tt
-XMWA VD VGN MW_1 VSS sg13_lv_nmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMWB MW_1 VGN MW_2 VSS sg13_lv_nmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMWC MW_2 VGN MW_3 VSS sg13_lv_nmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMWD MW_3 VGN MW_4 VSS sg13_lv_nmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMWE MW_4 VGN MW_5 VSS sg13_lv_nmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMWF MW_5 VGN VSS VSS sg13_lv_nmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* W/L a hundred-and-twentieth of M2, about 25 nA. A fourfold droop bent the curve down at ff_hot,
+* where the lower rail leaves the ring's copy of M2 short of saturation at the top of the span.
+XMWA VD VGN MW_1 VSS sg13_lv_nmos w=0.15u l=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMWB MW_1 VGN MW_2 VSS sg13_lv_nmos w=0.15u l=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMWC MW_2 VGN MW_3 VSS sg13_lv_nmos w=0.15u l=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMWD MW_3 VGN MW_4 VSS sg13_lv_nmos w=0.15u l=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMWE MW_4 VGN MW_5 VSS sg13_lv_nmos w=0.15u l=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMWF MW_5 VGN MW_6 VSS sg13_lv_nmos w=0.15u l=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMWG MW_6 VGN MW_7 VSS sg13_lv_nmos w=0.15u l=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMWH MW_7 VGN MW_8 VSS sg13_lv_nmos w=0.15u l=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMWI MW_8 VGN MW_9 VSS sg13_lv_nmos w=0.15u l=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMWJ MW_9 VGN MW_10 VSS sg13_lv_nmos w=0.15u l=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMWK MW_10 VGN MW_11 VSS sg13_lv_nmos w=0.15u l=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMWL MW_11 VGN VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * Replica follower
 * Same length and n-well as a ring timing gate, 0.5 uA keeps it near threshold. It keeps the
@@ -72,9 +79,10 @@ XMKD K K VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.6
 XMP VRAIL X VDD VDD sg13_lv_pmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
 
 * Compensation at X
-* About 6 pF makes X the dominant pole (65 degrees at tt in the loop bench). It is referenced to VDD so X
-* follows a supply step.
-XMCX VDD X VDD VDD sg13_lv_pmos w=40u l=20u ng=1 ad=13.6p as=13.6p pd=80.68u ps=80.68u
+* About 24 pF makes X the dominant pole with the ring running (67 to 73 degrees in the loop
+* bench). 6 pF gave 42 degrees once the ring's running load replaced its trip-point load. It is
+* referenced to VDD so X follows a supply step.
+XMCX VDD X VDD VDD sg13_lv_pmos w=160u l=20u ng=8 ad=13.6p as=16.3p pd=72u ps=90u
 
 * Rail capacitor
 * 2.4 pF is enough because the ring's draw is nearly DC with both edges starved

@@ -1,0 +1,73 @@
+"""Loop margins of the FVF and the soft rail"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from fdsm import spiceout
+
+DECKS = {"loop_ac": ["phase_margin_deg"], "loop_rail": ["rail_phase_margin_deg"]}
+PARENTS = {"fdsm_front", "fdsm_core"}
+STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def prepare(deck, header, netlist, vdd):
+    """The block deck with the run's models, cells and kit cells in place of its own includes."""
+    lines = Path(deck).read_text().splitlines()
+    body = []
+    for line in lines[1:]:
+        match = re.match(r"^\.include\s+\S*cells/(\w+)\.spice", line.strip(), re.IGNORECASE)
+        if match and match[1] not in PARENTS:
+            continue
+        if match:
+            line = f".include {ROOT}/cells/{match[1]}.spice"
+        body.append(line)
+    text = "\n".join(body).replace("$ROOT", str(ROOT))
+    stdcells = os.path.expandvars(STDCELLS)
+    return f"{lines[0]}\n.include {header}\n.include {netlist}\n.include {stdcells}\n.param vdd={vdd}\n{text}\n"
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    failed = []
+    for name, required in DECKS.items():
+        path = folder / f"{name}.sp"
+        path.write_text(prepare(ROOT / "benches" / f"{name}.sp", os.environ["SIGNOFF_HEADER"],
+                                os.environ["SIGNOFF_NETLIST"], vdd))
+        print(f"loop: running {name}", flush=True)
+        run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+        log = run.stdout + run.stderr
+        (folder / f"{name}.log").write_text(log)
+        try:
+            if run.returncode != 0:
+                raise spiceout.SpiceError(f"ngspice exited with {run.returncode} on {path}")
+            spiceout.check_log(log)
+        except spiceout.SpiceError as error:
+            print(f"loop: {name}: {error}")
+            failed.append(name)
+            continue
+
+        # Pass every figure on, and insist on the ones that rows read
+        seen = set()
+        for line in run.stdout.splitlines():
+            match = FIGURE.match(line)
+            if match:
+                print(f"{match[1]} = {match[2]}")
+                seen.add(match[1])
+        missing = [figure for figure in required if figure not in seen]
+        if missing:
+            print(f"loop: {name} printed no {', '.join(missing)}")
+            failed.append(name)
+    if failed:
+        sys.exit(f"loop: {', '.join(failed)} failed")
+
+
+if __name__ == "__main__":
+    main()
