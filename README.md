@@ -104,6 +104,7 @@ match the CI run above.
 | startup (80 us) | 252 to 364 s |
 | loop (.ac of both loops) | 28 s |
 | power (40 us) | 206 s |
+| dac_dc (64 operating points and seven IX sweeps) | 13 to 18 s |
 
 These times were taken with other runs sharing the machine, in the run before the frequency decks gained
 their initial condition and settle check. The latest whole CI run (`.ci/run` on a fresh clone, 8 cores)

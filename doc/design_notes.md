@@ -33,6 +33,17 @@ current's straightness at ff_hot.
 **Steering switches.** PMOS steering switches barely turn on with IX at 0.38 V, so NMOS switches steer each
 unit into IX or dump it to VSS.
 
+**Bits that could not share one array.** The first cut's bits were stacks of narrow devices of different
+widths, set one by one by simulation, so no common-centroid array could hold them and the carry step
+moved from +0.72 LSB at tt to +0.26 LSB at ff_hot. Every bit is now 2^k fingers of one 0.155u/10u unit in
+each of nine segments, and I0 is two fingers of the reference's 12u/10u unit in each of eight segments.
+The worst step error is 0.003 LSB at the corners and 0.077 LSB over 16 seeds at tt (``dac_dc``).
+
+**Steering switch headroom at ss_cold.** With one 0.3u/0.13u NMOS switch a bit, the switch ran in
+subthreshold with IX near 0.5 V at ss_cold, and bit 5 lost 1% of its current at IX = 0.458 V. Each switch
+now has one 1u finger per unit, so every bit drops the same voltage, and all bits hold 99% of their current
+up to IX = 0.596 V there (``dac_dc``, ss_cold).
+
 **Loop could not be opened.** The FVF loop closes inside the cell, so the cell was split into a follower
 half and a shunt half, and the loop bench opens it between them.
 
@@ -73,6 +84,17 @@ flipped voltage follower kept only 27 mV across the follower (its saturation vol
 rose to 0.921 V instead of 0.685 V (DC operating point at ff_hot). The follower's drain is now folded through
 an NMOS cascode into the pass gate X, which keeps 0.42 V across the follower and lets X sit 0.27 V above
 VRAIL. At ss_cold the plain follower worked too.
+
+**Bits that could not share one array.** The first cut's bits were stacks of narrow devices of different
+widths, set one by one by simulation, so no common-centroid array could hold them and the carry step
+moved from +0.72 LSB at tt to +0.26 LSB at ff_hot. Every bit is now 2^k fingers of one 0.155u/10u unit in
+each of nine segments, and I0 is two fingers of the reference's 12u/10u unit in each of eight segments.
+The worst step error is 0.003 LSB at the corners and 0.077 LSB over 16 seeds at tt (``dac_dc``).
+
+**Steering switch headroom at ss_cold.** With one 0.3u/0.13u NMOS switch a bit, the switch ran in
+subthreshold with IX near 0.5 V at ss_cold, and bit 5 lost 1% of its current at IX = 0.458 V. Each switch
+now has one 1u finger per unit, so every bit drops the same voltage, and all bits hold 99% of their current
+up to IX = 0.596 V there (``dac_dc``, ss_cold).
 
 **Loop could not be opened.** The rail loop closes inside the cell, so the soft rail was split into a
 control half and a pass half, and the loop bench opens it at X.
