@@ -11,7 +11,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all convert test pytest signoff deps sim crossings clean
+.PHONY: all convert test pytest signoff deps sim crossings layout plots clean
 
 # Run the whole circuit at typical: calibrate, then convert 0.3, 0.6 and 0.9 V
 all: convert
@@ -27,7 +27,7 @@ $(COSIM): rtl/fdsm_cal.sv rtl/fdsm_cal_cosim.sv
 # Make the environment, with the system's packages visible
 $(VENV)/ready:
 	python3 -m venv --system-site-packages $(VENV)
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib gdstk
 	touch $@
 
 deps: $(VENV)/ready
@@ -37,8 +37,22 @@ test: pytest signoff
 pytest: deps $(COSIM)
 	$(PYTHON) -m pytest -v tests
 
+# Draw the analog blocks from the kit's PCells
+GDS := build/gds/fdsm_gm.gds
+layout: $(GDS)
+
+build/gds/%.gds: layout/draw.py $(VENV)/ready
+	$(PYTHON) layout/draw.py $*
+
+# Draw the README's pictures of the layouts
+plots: $(patsubst build/gds/%.gds,doc/plots/%_layout.png,$(GDS))
+
+doc/plots/%_layout.png: build/gds/%.gds layout/plot.py
+	mkdir -p $(dir $@)
+	$(PYTHON) layout/plot.py $< $* $@
+
 # Judge every configuration in signoff/
-signoff: deps $(COSIM)
+signoff: deps $(COSIM) layout
 	@set -e; for config in $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml)); do \
 	    echo "signoff run $$config"; signoff run $$config; done
 

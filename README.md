@@ -37,8 +37,9 @@ Every figure below comes from the schematic of the first-cut circuit with juncti
 loads, from one run of `.ci/run` (`make test`, then `signoff run signoff/fdsm.toml`) on a fresh clone of this
 tree, which ended in `SIGNOFF OPEN`: every row that failed is on the pending list. That run took 4507 s on
 8 cores with another run sharing the machine, and a second run on this tree's code took 3742 s, most of
-it the whole-circuit deck at three corners side by side. Fold figures span the row's 16 mismatch seeds. No block is drawn yet, so no
-figure is from an extracted layout, and the model is not built, so no figure is from the model.
+it the whole-circuit deck at three corners side by side. Fold figures span the row's 16 mismatch seeds.
+Only the transconductor is drawn so far (see Layout), and its layout has not joined these benches, so no
+figure here is from an extracted layout. The model is not built, so no figure is from the model.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -103,6 +104,7 @@ match the CI run above.
 | noise (four short transients and one .noise) | 148 s |
 | startup (80 us) | 252 to 364 s |
 | loop (.ac of both loops) | 28 s |
+| gm_margin (fdsm_gm.toml, eight DC sweeps) | 5 s |
 | power (40 us) | 206 s |
 
 These times were taken with other runs sharing the machine, in the run before the frequency decks gained
@@ -112,6 +114,34 @@ print each bench's CPU time, so the table above was not remeasured.
 That deck takes the loose step settings that counts allow (relative tolerance 1e-3). Its ring runs at
 1.4818 clocks at code 28 and mid-scale, against 1.4807 clocks from the front-end bench at that code, a
 0.08% difference.
+
+## Layout
+
+The transconductor fdsm_gm is drawn by `layout/draw.py`, a gdstk script that takes its devices from the
+kit's KLayout PCells (library SG13_dev) and places and wires them. `make layout` writes
+`build/gds/fdsm_gm.gds`, and `make plots` draws the picture below from it. R_in and R4 are serpentines of
+16 equal rppd segments (114.5 um and 103.125 um) with a shorted dummy at each end. M2's eight segments sit
+in one row, and the devices of every stack share their diffusions. The PMOS stacks M5 and M6 share one
+n-well above the NMOS, and VGN, VB1 and VBP run on Metal3 tracks at the left.
+
+![fdsm_gm layout](doc/plots/fdsm_gm_layout.png)
+
+`signoff run signoff/fdsm_gm.toml -j 2` judges the block on its own. Its row is M2's saturation margin,
+the least of codes 0 and 63 at inputs 0.3 and 0.9 V, from the DC testbench `benches/gm_margin.sp` on the
+extracted netlist. One run on this tree gave the figures below and ended in `SIGNOFF OPEN`, because the
+row fails at ff_hot and is on the pending list. The run took 18 s on two cores.
+
+| Check | Result |
+|---|---|
+| Area | 11421 um^2 (120.1 by 95.1 um) |
+| DRC (KLayout deck, one thread) | no violation, 12 s of CPU |
+| LVS | 35 devices and 6 ports match, about 1 s |
+| Extraction | 730 fF of wiring capacitance, about 1 s |
+| m2_margin (at least 50 mV) | 61.5 mV at tt, 111.6 mV at ss_cold, 9.9 mV at ff_hot |
+
+LVS merges the series segments and drops the shorted dummies, so the schematic keeps one device for each
+resistor. Note that every segment adds its own contact heads, so the extracted R_in is 0.23% above the
+schematic's (932.6 against 930.5 kOhm at tt).
 
 ## Second circuit
 
