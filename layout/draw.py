@@ -13,7 +13,7 @@ import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 
 OUT = "build/gds"
-LAYER = {"GatPoly": 5, "Metal1": 8, "Metal2": 10, "Metal3": 30, "NWell": 31}
+LAYER = {"GatPoly": 5, "Metal1": 8, "Metal2": 10, "Metal3": 30, "NWell": 31, "Metal4": 50}
 LABEL = 25
 
 # MOS PCell with ng=1, in um: drain and source diffusions 0.3 wide, contact strips at their centres
@@ -25,6 +25,7 @@ ENDCAP = 0.18
 VIAS = {
     "via_m1": ("via_stack", {"b_layer": "Metal1", "t_layer": "Metal2", "vn_columns": 1, "vn_rows": 2}),
     "via_m2": ("via_stack", {"b_layer": "Metal2", "t_layer": "Metal3", "vn_columns": 1, "vn_rows": 2}),
+    "via_m3": ("via_stack", {"b_layer": "Metal3", "t_layer": "Metal4", "vn_columns": 1, "vn_rows": 2}),
     "via_poly": ("via_stack", {"b_layer": "GatPoly", "t_layer": "Metal1", "vn_columns": 2, "vn_rows": 1}),
     "via_poly_m2": ("via_stack", {"b_layer": "Metal1", "t_layer": "Metal2", "vn_columns": 2, "vn_rows": 1}),
 }
@@ -55,9 +56,16 @@ def make_devices(block, specs):
 
 
 class Block:
-    def __init__(self, name, specs):
+    def __init__(self, name, specs=None, devices=None):
         self.cell = gdstk.Cell(name)
-        self.devices = make_devices(name, specs)
+        self.devices = devices if devices is not None else make_devices(name, specs)
+
+    def part(self, name):
+        """A subcell drawn from this block's devices."""
+        return Block(name, devices=self.devices)
+
+    def place(self, part, x, y):
+        self.cell.add(gdstk.Reference(part.cell, (x, y)))
 
     def device(self, key, x, y, rotation=0.0):
         self.cell.add(gdstk.Reference(self.devices[key], (x, y), rotation=rotation))
@@ -88,6 +96,23 @@ class Block:
     def gate_via(self, point):
         self.device("via_poly", *point)
         self.device("via_poly_m2", *point)
+
+    def lift(self, point):
+        """Stack vias from Metal1 up to Metal3, with enough Metal2 for its minimum area."""
+        self.device("via_m1", *point)
+        self.device("via_m2", *point)
+        x, y = point
+        self.rect("Metal2", x - 0.15, y - 0.35, x + 0.15, y + 0.35)
+
+    def gate(self, x1, x2, y_end, pad, metal2=False):
+        """Run a gate's poly from its end y_end to a contact at pad, with a via on to Metal2 if asked."""
+        x, y = pad
+        self.rect("GatPoly", x1, min(y_end, y), x2, max(y_end, y))
+        self.rect("GatPoly", min(x1, x - 0.32), y - 0.15, max(x2, x + 0.32), y + 0.15)
+        self.device("via_poly", x, y)
+        if metal2:
+            self.device("via_poly_m2", x, y)
+            self.rect("Metal2", x - 0.35, y - 0.15, x + 0.35, y + 0.15)
 
     def to_track(self, point, track_x, lift=True):
         """Run a point out on Metal2 to a vertical Metal3 track."""
@@ -220,7 +245,177 @@ def draw_gm():
     block.write()
 
 
-BLOCKS = {"fdsm_gm": draw_gm}
+# Timing gate width in um, the value that a timing trim changes. Up to 8 um fits under the VBPR track.
+TIMING_GATE_W = 6.1
+
+
+def draw_stage(ring):
+    """One ring stage from IN to OUT with its tap pair on IN, in a cell of its own."""
+    stage = ring.part("fdsm_ring_stage")
+    p_row = 6.5
+
+    # Rail switch and starver, NMOS side
+    stage.device("sw_n", 0.0, 0.0)
+    stage.device("st_n", 2.0, 0.0)
+    stage.rect("Metal1", 0.07, -1.0, 0.23, 0.0)
+    stage.rect("Metal1", 0.6, 0.1, 2.23, 0.5)
+    stage.rect("Metal1", 10.45, 0.0, 10.61, p_row - 0.28)
+    stage.gate(0.34, 0.49, 4.15, (0.3, 4.43))
+    stage.gate(2.34, 10.34, 0.75, (6.34, 1.03), metal2=True)
+
+    # Rail switch and starver, PMOS side, sharing the diffusion SP
+    stage.device("sw_p", 0.0, p_row)
+    stage.device("st_p", 0.53, p_row)
+    stage.rect("Metal1", 0.07, p_row + 8.0, 0.23, 16.0)
+    stage.rect("Metal1", 2.98, p_row - 0.58, 3.14, p_row)
+    stage.gate(0.34, 0.49, p_row - 0.15, (0.3, p_row - 0.43))
+    stage.gate(0.87, 2.87, p_row + 8.15, (1.87, p_row + 8.43), metal2=True)
+
+    # Timing gate, source and drain on VRAIL
+    stage.device("gate_c", 5.0, p_row)
+    for x in (5.07, 9.45):
+        stage.rect("Metal1", x, p_row + TIMING_GATE_W, x + 0.16, 16.0)
+    stage.gate(5.34, 9.34, p_row - 0.15, (7.34, p_row - 0.43))
+
+    # Tap inverters, each with one poly column for both gates
+    for x in (12.0, 14.5):
+        stage.device("inv_n", x, 0.0)
+        stage.device("inv_p", x, p_row)
+        stage.rect("Metal1", x + 0.07, -1.0, x + 0.23, 0.0)
+        stage.rect("Metal1", x + 0.07, p_row + 1.0, x + 0.23, 16.0)
+        stage.rect("Metal1", x + 0.95, 0.0, x + 1.11, p_row + 1.0)
+        stage.gate(x + 0.34, x + 0.84, 0.6, (x + 0.09, 5.2))
+        stage.rect("GatPoly", x + 0.34, 0.6, x + 0.84, p_row - 0.1)
+
+    # Join OUT: starver drains and the timing gate
+    stage.rect("Metal1", 2.98, p_row - 0.58, 10.61, p_row - 0.28)
+
+    # Join IN: switch gates, then over to the first inverter
+    stage.rect("Metal1", 0.15, 4.43, 0.45, p_row - 0.43)
+    stage.device("via_m1", 0.3, 5.2)
+    stage.wire("Metal2", [(0.3, 5.2), (12.09, 5.2)])
+    stage.device("via_poly_m2", 12.09, 5.2)
+
+    # Drive the second inverter from the first
+    stage.rect("Metal1", 12.95, 5.05, 14.59, 5.35)
+
+    # Pins on Metal3, IN below the node tracks and OUT above them
+    stage.device("via_m2", 5.0, 5.2)
+    stage.lift((3.06, 12.5))
+    return stage
+
+
+def draw_ring():
+    ring = Block("fdsm_ring", {
+        "seg": ("nmos", {"model": "sg13_lv_nmos", "w": "12u", "l": "10u", "ng": "1"}),
+        "diode_p": ("pmos", {"model": "sg13_lv_pmos", "w": "24u", "l": "2u", "ng": "3"}),
+        "diode_n": ("nmos", {"model": "sg13_lv_nmos", "w": "1.8u", "l": "8u", "ng": "3"}),
+        "hold_p": ("pmos", {"model": "sg13_lv_pmos", "w": "4u", "l": "4u", "ng": "1"}),
+        "hold_n": ("nmos", {"model": "sg13_lv_nmos", "w": "4u", "l": "4u", "ng": "1"}),
+        "sw_p": ("pmos", {"model": "sg13_lv_pmos", "w": "8u", "l": "0.15u", "ng": "1"}),
+        "sw_n": ("nmos", {"model": "sg13_lv_nmos", "w": "4u", "l": "0.15u", "ng": "1"}),
+        "st_p": ("pmos", {"model": "sg13_lv_pmos", "w": "8u", "l": "2u", "ng": "1"}),
+        "st_n": ("nmos", {"model": "sg13_lv_nmos", "w": "0.6u", "l": "8u", "ng": "1"}),
+        "gate_c": ("pmos", {"model": "sg13_lv_pmos", "w": f"{TIMING_GATE_W}u", "l": "4u", "ng": "1"}),
+        "inv_n": ("nmos", {"model": "sg13_lv_nmos", "w": "0.5u", "l": "0.5u", "ng": "1"}),
+        "inv_p": ("pmos", {"model": "sg13_lv_pmos", "w": "1u", "l": "0.5u", "ng": "1"}),
+        "tap": ("ptap1", {"w": "85u", "l": "1u"}),
+        "well_tap": ("ntap1", {"w": "85u", "l": "1u"}),
+    })
+    print("draw: fdsm_ring: placing")
+    n_row, p_row = 14.9, 21.4
+    track_vbn, track_vbpr = n_row + 1.03, p_row + 8.43
+
+    # Copy of M2 below, tied to the substrate above it
+    copy = ring.stack("seg", 0.0, 0.0, 8, 12.0, 10.0)
+    ring.gate_via(copy["gate"])
+    ring.rect("Metal2", copy["gate"][0] - 0.35, copy["gate"][1] - 0.15, copy["gate"][0] + 0.35, copy["gate"][1] + 0.15)
+    ring.device("tap", -0.8, 13.2)
+    ring.rect("Metal1", copy["end"] - 0.23, 12.0, copy["end"] - 0.07, 13.5)
+
+    # Bring the copy's drain up to VBPR on the left edge
+    ring.lift(copy["first"])
+    ring.wire("Metal3", [copy["first"], (copy["first"][0], track_vbpr)])
+    ring.device("via_m2", copy["first"][0], track_vbpr)
+
+    # NMOS diode and hold capacitor on VBN
+    ring.device("diode_n", 0.5, n_row)
+    for x in (0.57, 17.33):
+        ring.rect("Metal1", x, 14.0, x + 0.16, n_row)
+    for x in (8.95, 25.71):
+        ring.rect("Metal1", x, n_row, x + 0.16, track_vbn + 0.35)
+        ring.device("via_m1", x + 0.08, track_vbn)
+    ring.gate(0.84, 25.6, n_row + 0.75, (4.84, track_vbn), metal2=True)
+    ring.device("hold_n", 27.5, n_row)
+    for x in (27.57, 31.95):
+        ring.rect("Metal1", x, 14.0, x + 0.16, n_row)
+    ring.gate(27.84, 31.84, n_row + 4.15, (29.84, n_row + 4.43), metal2=True)
+    ring.wire("Metal2", [(29.84, n_row + 4.43), (29.84, track_vbn)])
+
+    # PMOS diode on VBPR
+    ring.device("diode_p", 1.0, p_row)
+    for x in (1.07, 5.83):
+        ring.rect("Metal1", x, p_row + 8.0, x + 0.16, 31.0)
+    for x in (3.45, 8.21):
+        ring.rect("Metal1", x, p_row + 8.0, x + 0.16, track_vbpr + 0.35)
+        ring.device("via_m1", x + 0.08, track_vbpr)
+    ring.gate(1.34, 8.1, p_row + 8.15, (2.34, track_vbpr), metal2=True)
+
+    # PMOS copy into the NMOS diode
+    ring.device("diode_p", 10.0, p_row)
+    for x in (10.07, 14.83):
+        ring.rect("Metal1", x, p_row + 8.0, x + 0.16, 31.0)
+    for x in (12.45, 17.21):
+        ring.rect("Metal1", x, p_row - 0.58, x + 0.16, p_row)
+    ring.rect("Metal1", 12.45, p_row - 0.58, 17.37, p_row - 0.28)
+    ring.wire("Metal1", [(12.53, p_row - 0.43), (12.53, track_vbn)])
+    ring.device("via_m1", 12.53, track_vbn)
+    ring.gate(10.34, 17.1, p_row + 8.15, (11.34, track_vbpr), metal2=True)
+
+    # PMOS hold capacitor on VBPR
+    ring.device("hold_p", 19.5, p_row)
+    for x in (19.57, 23.95):
+        ring.rect("Metal1", x, p_row + 4.0, x + 0.16, 31.0)
+    ring.gate(19.84, 23.84, p_row + 4.15, (21.84, track_vbpr), metal2=True)
+
+    # Three stages in a row, all the same way round
+    stage = draw_stage(ring)
+    origins = [34.0 + 17.0 * index for index in range(3)]
+    for x in origins:
+        ring.place(stage, x, n_row)
+
+    # Bias rails across the stages
+    ring.wire("Metal2", [(4.84, track_vbn), (origins[-1] + 6.34, track_vbn)])
+    ring.wire("Metal2", [(copy["first"][0], track_vbpr), (origins[-1] + 1.87, track_vbpr)])
+
+    # Ring nodes on Metal4 tracks of one length, each between its pins, so every node has the same wire
+    tracks = [p_row + 2.0 + index for index in range(3)]
+    left, right = origins[0] + 3.06 - 0.3, origins[-1] + 5.0 + 0.3
+    for y in tracks:
+        ring.wire("Metal4", [(left, y), (right, y)])
+    for index, x in enumerate(origins):
+        pin_in, pin_out = (x + 5.0, n_row + 5.2), (x + 3.06, n_row + 12.5)
+        for (px, py), y in ((pin_in, tracks[index]), (pin_out, tracks[(index + 1) % 3])):
+            ring.wire("Metal3", [(px, py), (px, y)])
+            ring.device("via_m3", px, y)
+
+    # Well over every PMOS, tied to VRAIL along the top
+    ring.rect("NWell", -0.9, p_row - 0.8, 84.6, 31.94)
+    ring.device("well_tap", -0.8, 30.7)
+
+    # Label the ports
+    x = origins[0]
+    for name, px in (("P", 13.03), ("N", 15.53)):
+        ring.rect("Metal1", x + px - 0.08, n_row + 2.0, x + px + 0.08, n_row + 3.0)
+        ring.label(name, "Metal1", x + px, n_row + 2.5)
+    ring.label("VGN", "Metal2", *copy["gate"])
+    ring.label("VRAIL", "Metal1", 42.0, 31.2)
+    ring.label("VSS", "Metal1", 42.0, 13.7)
+
+    ring.write()
+
+
+BLOCKS = {"fdsm_gm": draw_gm, "fdsm_ring": draw_ring}
 
 if __name__ == "__main__":
     os.makedirs(OUT, exist_ok=True)

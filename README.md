@@ -38,8 +38,8 @@ loads, from one run of `.ci/run` (`make test`, then `signoff run signoff/fdsm.to
 tree, which ended in `SIGNOFF OPEN`: every row that failed is on the pending list. That run took 4507 s on
 8 cores with another run sharing the machine, and a second run on this tree's code took 3742 s, most of
 it the whole-circuit deck at three corners side by side. Fold figures span the row's 16 mismatch seeds.
-Only the transconductor is drawn so far (see Layout), and its layout has not joined these benches, so no
-figure here is from an extracted layout. The model is not built, so no figure is from the model.
+Only the transconductor and the ring are drawn so far (see Layout), and their layouts have not joined these
+benches, so no figure here is from an extracted layout. The model is not built, so no figure is from the model.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -105,6 +105,7 @@ match the CI run above.
 | startup (80 us) | 252 to 364 s |
 | loop (.ac of both loops) | 28 s |
 | gm_margin (fdsm_gm.toml, eight DC sweeps) | 5 s |
+| ring_alone (fdsm_ring.toml, one 24 us transient of the extracted ring) | 21 s |
 | power (40 us) | 206 s |
 
 These times were taken with other runs sharing the machine, in the run before the frequency decks gained
@@ -142,6 +143,38 @@ row fails at ff_hot and is on the pending list. The run took 18 s on two cores.
 LVS merges the series segments and drops the shorted dummies, so the schematic keeps one device for each
 resistor. Note that every segment adds its own contact heads, so the extracted R_in is 0.23% above the
 schematic's (932.6 against 930.5 kOhm at tt).
+
+The ring fdsm_ring is drawn by the same script. Its three stages are one cell placed three times the same
+way round, and each contains its rail switches, starvers, timing gate and the inverter pair on its input
+node, so the output taps on R0 and the dummies on R1 and R2 are identical. The nodes R0, R1 and R2 run on
+Metal4 tracks of one length across the stages. Every stage takes its input from a track below and drives
+its output into a track above, so each node carries the same wire whichever stage drives it, the feedback
+from R2 to R0 included. The copy of M2 (eight 12u/10u segments) lies in one row under the ring, and the
+bias diodes and hold capacitors sit to the left of the stages. All PMOS share one n-well on VRAIL, tied
+along the top edge, and VBPR and VBN run on Metal2 across the stages. The timing gate's width is the
+constant `TIMING_GATE_W` in `layout/draw.py`.
+
+![fdsm_ring layout](doc/plots/fdsm_ring_layout.png)
+
+`signoff run signoff/fdsm_ring.toml -j 2` judges the ring on its own and ends in `SIGNOFF PASS`. Its row
+is the ring frequency from `benches/ring_alone.sp`, where the rail is held at 0.8 V and VGN comes from
+3 uA into a diode stand-in of M2. The deck measures two windows of five periods and prints the frequency
+only when they agree within 0.1%, so a stopped or drifting ring fails the row. The window of 1.2 to
+1.65 MHz covers the schematic's 1.27 to 1.61 MHz, less about 2% for the layout's wiring, and leaves about
+4% for a trim of the timing gates. The run took 41 s on two cores.
+
+| Check | Result |
+|---|---|
+| Area | 2751 um^2 (85.6 by 32.1 um) |
+| DRC (KLayout deck, one thread) | no violation, 11 s of CPU |
+| LVS | 40 devices and 5 ports match, about 1 s |
+| Extraction | 211 fF of wiring capacitance, about 1 s |
+| ring_f (1.2 to 1.65 MHz) | 1.576 MHz at tt, 1.520 MHz at ss_cold, 1.254 MHz at ff_hot |
+| ring_f on the schematic | 1.605 MHz at tt, 1.555 MHz at ss_cold, 1.273 MHz at ff_hot |
+
+The planted fault `tests/faults/ring_missing_contact.patch` draws the middle stage without the poly
+contact of its timing gate. LVS finds that gate on a net of its own, apart from R2, and reports the fault
+as caught.
 
 ## Second circuit
 
