@@ -388,11 +388,18 @@ def draw_ring():
     ring.wire("Metal2", [(4.84, track_vbn), (origins[-1] + 6.34, track_vbn)])
     ring.wire("Metal2", [(copy["first"][0], track_vbpr), (origins[-1] + 1.87, track_vbpr)])
 
-    # Ring nodes on Metal4 tracks of one length, each between its pins, so every node has the same wire
-    tracks = [p_row + 2.0 + index for index in range(3)]
+    # Ring nodes on Metal4 tracks of one length, each between its pins, so every node has the same wire.
+    # A VSS track on either side of each node track gives every node the same neighbours.
+    tracks = [n_row + 8.2 + 1.6 * index for index in range(3)]
+    shields = [n_row + 7.4 + 1.6 * index for index in range(4)]
     left, right = origins[0] + 3.06 - 0.3, origins[-1] + 5.0 + 0.3
     for y in tracks:
         ring.wire("Metal4", [(left, y), (right, y)])
+    for y in shields:
+        ring.wire("Metal4", [(left - 1.5, y), (right + 0.3, y)])
+        ring.device("via_m3", left - 1.2, y)
+    ring.lift((left - 1.2, 13.7))
+    ring.wire("Metal3", [(left - 1.2, 13.7), (left - 1.2, shields[-1])])
     for index, x in enumerate(origins):
         pin_in, pin_out = (x + 5.0, n_row + 5.2), (x + 3.06, n_row + 12.5)
         for (px, py), y in ((pin_in, tracks[index]), (pin_out, tracks[(index + 1) % 3])):

@@ -149,7 +149,8 @@ way round, and each contains its rail switches, starvers, timing gate and the in
 node, so the output taps on R0 and the dummies on R1 and R2 are identical. The nodes R0, R1 and R2 run on
 Metal4 tracks of one length across the stages. Every stage takes its input from a track below and drives
 its output into a track above, so each node carries the same wire whichever stage drives it, the feedback
-from R2 to R0 included. The copy of M2 (eight 12u/10u segments) lies in one row under the ring, and the
+from R2 to R0 included. A VSS track on either side of each node track keeps the three nodes' wiring equal
+(17.7 to 17.8 fF each) and their coupling to one another under 0.6 fF. The copy of M2 (eight 12u/10u segments) lies in one row under the ring, and the
 bias diodes and hold capacitors sit to the left of the stages. All PMOS share one n-well on VRAIL, tied
 along the top edge, and VBPR and VBN run on Metal2 across the stages. The timing gate's width is the
 constant `TIMING_GATE_W` in `layout/draw.py`.
@@ -160,16 +161,16 @@ constant `TIMING_GATE_W` in `layout/draw.py`.
 is the ring frequency from `benches/ring_alone.sp`, where the rail is held at 0.8 V and VGN comes from
 3 uA into a diode stand-in of M2. The deck measures two windows of five periods and prints the frequency
 only when they agree within 0.1%, so a stopped or drifting ring fails the row. The window of 1.2 to
-1.65 MHz covers the schematic's 1.27 to 1.61 MHz, less about 2% for the layout's wiring, and leaves about
-4% for a trim of the timing gates. The run took 41 s on two cores.
+1.65 MHz covers the schematic's 1.27 to 1.61 MHz, less 2 to 3% for the layout's wiring, and leaves 4 to
+5% on either side of the extracted figures for a trim of the timing gates. The run took 40 s on two cores.
 
 | Check | Result |
 |---|---|
 | Area | 2751 um^2 (85.6 by 32.1 um) |
 | DRC (KLayout deck, one thread) | no violation, 11 s of CPU |
 | LVS | 40 devices and 5 ports match, about 1 s |
-| Extraction | 211 fF of wiring capacitance, about 1 s |
-| ring_f (1.2 to 1.65 MHz) | 1.576 MHz at tt, 1.520 MHz at ss_cold, 1.254 MHz at ff_hot |
+| Extraction | 228 fF of wiring capacitance, about 1 s |
+| ring_f (1.2 to 1.65 MHz) | 1.566 MHz at tt, 1.509 MHz at ss_cold, 1.247 MHz at ff_hot |
 | ring_f on the schematic | 1.605 MHz at tt, 1.555 MHz at ss_cold, 1.273 MHz at ff_hot |
 
 The planted fault `tests/faults/ring_missing_contact.patch` draws the middle stage without the poly
