@@ -422,7 +422,179 @@ def draw_ring():
     ring.write()
 
 
-BLOCKS = {"fdsm_gm": draw_gm, "fdsm_ring": draw_ring}
+# Compensation MOS capacitor at X, all fingers alike
+CX_W, CX_L, CX_NG = 40.0, 20.0, 1
+
+
+def draw_softrail():
+    finger = CX_W / CX_NG
+    block = Block("fdsm_softrail", {
+        "md": ("pmos", {"model": "sg13_lv_pmos", "w": "6u", "l": "10u", "ng": "1"}),
+        "mx": ("pmos", {"model": "sg13_lv_pmos", "w": "3u", "l": "10u", "ng": "1"}),
+        "mg": ("pmos", {"model": "sg13_lv_pmos", "w": "1.5u", "l": "10u", "ng": "1"}),
+        "mw": ("nmos", {"model": "sg13_lv_nmos", "w": "0.3u", "l": "10u", "ng": "1"}),
+        "mf": ("pmos", {"model": "sg13_lv_pmos", "w": "8.5u", "l": "4u", "ng": "1"}),
+        "mp": ("pmos", {"model": "sg13_lv_pmos", "w": "10u", "l": "0.5u", "ng": "1"}),
+        "mcx": ("pmos", {"model": "sg13_lv_pmos", "w": f"{CX_W:g}u", "l": f"{CX_L:g}u", "ng": str(CX_NG)}),
+        "mnb": ("nmos", {"model": "sg13_lv_nmos", "w": "4u", "l": "4u", "ng": "2"}),
+        "mcas": ("nmos", {"model": "sg13_lv_nmos", "w": "2u", "l": "1u", "ng": "1"}),
+        "mbn": ("nmos", {"model": "sg13_lv_nmos", "w": "2u", "l": "4u", "ng": "1"}),
+        "mbl": ("nmos", {"model": "sg13_lv_nmos", "w": "0.8u", "l": "4u", "ng": "1"}),
+        "mcd": ("nmos", {"model": "sg13_lv_nmos", "w": "1u", "l": "1u", "ng": "1"}),
+        "mkd": ("nmos", {"model": "sg13_lv_nmos", "w": "0.5u", "l": "4u", "ng": "1"}),
+        "rd": ("rppd", {"w": "0.5u", "l": "57.5u", "b": "0"}),
+        "cr": ("cmim", {"w": "40u", "l": "40u"}),
+        "via_m1_m5": ("via_stack", {"b_layer": "Metal1", "t_layer": "Metal5", "vn_columns": 2, "vn_rows": 2}),
+        "via_m1_tm1": ("via_stack", {"b_layer": "Metal1", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2}),
+        "tap": ("ptap1", {"w": "67u", "l": "1u"}),
+        "well_tap": ("ntap1", {"w": "59u", "l": "1u"}),
+        "rail_tap": ("ntap1", {"w": "6u", "l": "1u"}),
+        "cx_side": ("ntap1", {"w": "1u", "l": f"{finger - 2.2:g}u"}),
+        "cx_edge": ("ntap1", {"w": f"{CX_NG * (CX_L + 0.38) + 0.3 + 3.6:g}u", "l": "1u"}),
+    })
+    print("draw: fdsm_softrail: placing")
+    track = {"F": 46.0, "VCN": 47.5, "VBN": 49.0, "X": 50.5, "VD": 52.0, "VRAIL": 53.5}
+    row = 1.7
+
+    # Substrate ties above and below the resistor
+    block.device("tap", -1.0, 0.0)
+    block.device("tap", -1.0, -29.4)
+
+    # R_D as 16 segments of 57.5 um, its top end on VD and its low end grounded through the lower dummy
+    rd, dummies = block.serpentine("rd", 2.0, -1.2, 57.5, 16, 1.5, links_right=False)
+    for x, y in dummies[0]:
+        block.rect("Metal1", x - 0.15, y - 0.23, x + 0.15, 0.1)
+    for x, y in dummies[1]:
+        block.rect("Metal1", x - 0.15, -28.5, x + 0.15, y + 0.23)
+    (x, y), (_, y_dummy) = rd[-1][1], dummies[1][1]
+    block.rect("Metal1", x - 0.15, y_dummy, x + 0.15, y)
+    block.rect("Metal1", -0.7, -29.0, -0.3, 0.5)
+    block.to_track(rd[0][1], track["VD"])
+
+    # Sink, cascode and bias diodes in one NMOS row on the upper tie
+    block.device("mkd", 2.0, row)
+    block.device("mcd", 8.0, row)
+    block.device("mcas", 11.0, row)
+    block.device("mnb", 14.0, row)
+    block.device("mbn", 25.0, row)
+    block.device("mbl", 31.5, row)
+    for x in (2.07, 14.07, 22.83, 25.07, 31.57):
+        block.rect("Metal1", x, 0.5, x + 0.16, row)
+    block.gate(2.34, 6.34, row + 0.65, (4.34, row + 0.93))
+    block.gate(8.34, 9.34, row + 1.15, (8.84, row + 1.43))
+    block.gate(11.34, 12.34, row + 2.15, (11.84, row + 2.43))
+    block.gate(14.34, 22.72, row + 2.15, (16.34, row + 2.43))
+    block.gate(25.34, 29.34, row + 2.15, (27.34, row + 2.43))
+    block.gate(31.84, 35.84, row + 0.95, (33.84, row + 1.23))
+
+    # Join K, VCN and VBN in Metal1
+    block.rect("Metal1", 6.45, row + 0.5, 6.61, row + 1.08)
+    block.rect("Metal1", 4.04, row + 0.78, 8.23, row + 1.08)
+    block.rect("Metal1", 9.45, row + 1.0, 9.61, row + 2.58)
+    block.rect("Metal1", 8.69, row + 1.43, 8.99, row + 2.58)
+    block.rect("Metal1", 8.54, row + 2.28, 12.14, row + 2.58)
+    block.rect("Metal1", 29.45, row + 2.0, 29.61, row + 2.58)
+    block.rect("Metal1", 16.04, row + 2.28, 33.99, row + 2.58)
+    block.rect("Metal1", 33.69, row + 1.23, 33.99, row + 2.58)
+    block.rect("Metal1", 35.95, row + 0.8, 36.11, 5.25)
+
+    # Take the row's nets to the tracks on the right, one Metal2 lane each
+    block.device("via_m1", 11.15, 1.9)
+    block.wire("Metal2", [(11.15, 1.9), (18.53, 1.9)])
+    block.to_track((18.53, 1.9), track["F"])
+    block.to_track((12.53, 2.65), track["X"])
+    block.to_track((29.53, 3.4), track["VBN"])
+    block.to_track((10.0, 4.15), track["VCN"])
+    block.to_track((36.03, 4.9), track["VRAIL"])
+
+    # Droop copy of the control current from VD
+    droop = block.stack("mw", 2.0, 5.5, 6, 0.3, 10.0)
+    block.gate_via(droop["gate"])
+    block.rect("Metal2", droop["gate"][0] - 0.35, droop["gate"][1] - 0.15, droop["gate"][0] + 0.35, droop["gate"][1] + 0.15)
+    block.rect("Metal1", droop["last"][0] - 0.08, 0.5, droop["last"][0] + 0.08, 5.5)
+    for index in range(1, 6):
+        x = droop["first"][0] + index * 10.38
+        block.rect("Metal1", x - 0.08, 5.2, x + 0.08, 5.8)
+    block.to_track((droop["first"][0], 5.65), track["VD"])
+
+    # PMOS stacks from VDD on VBP, each ending on a track
+    stacks = {}
+    for key, name, y, width in (("mg", "VCN", 10.0, 1.5), ("mx", "VBN", 13.0, 3.0), ("mx", "X", 17.5, 3.0), ("md", "VD", 22.0, 6.0)):
+        stacks[name] = block.stack(key, 2.0, y, 4, width, 10.0)
+        block.to_track(stacks[name]["last"], track[name])
+        point = stacks[name]["gate"]
+        block.gate_via(point)
+        block.rect("Metal2", point[0] - 0.35, point[1] - 0.15, point[0] + 0.35, point[1] + 0.15)
+        block.device("via_m2", *point)
+    block.wire("Metal3", [stacks["VCN"]["gate"], stacks["VD"]["gate"]])
+    block.rect("Metal1", 2.07, 8.5, 2.23, 31.5)
+
+    # Pass device beside the stacks
+    block.device("mp", 57.0, 10.0)
+    block.rect("Metal1", 57.07, 8.5, 57.23, 10.0)
+    block.gate(57.34, 57.84, 9.85, (58.2, 9.57))
+    block.to_track((58.2, 9.57), track["X"], lift=False)
+    block.device("via_poly_m2", 58.2, 9.57)
+    block.to_track((58.03, 15.0), track["VRAIL"])
+
+    # VDD well and its tie
+    block.device("well_tap", 1.0, 8.0)
+    block.rect("NWell", 0.7, 7.6, 60.5, 31.5)
+
+    # Replica follower in a well of its own on VRAIL
+    block.device("mf", 66.0, 12.0)
+    block.rect("NWell", 64.5, 10.5, 72.5, 23.5)
+    block.device("rail_tap", 65.5, 21.8)
+    block.rect("Metal1", 66.07, 20.5, 66.23, 22.3)
+    block.gate(66.34, 70.34, 11.85, (68.34, 11.57))
+    block.device("via_poly_m2", 68.34, 11.57)
+    block.to_track((68.34, 11.57), track["VD"], lift=False)
+    block.to_track((70.53, 13.0), track["F"])
+    block.to_track((66.15, 17.0), track["VRAIL"])
+
+    # Compensation capacitor above, tied on all four sides so every finger stays near a tie.
+    # The side ties stop short of the others because their buried layers must stay 1.5 um apart,
+    # and the well reaches 1 um past every tie so that the buried layer it implies covers theirs.
+    x0, y0 = 2.0, 33.0
+    pitch = CX_L + 0.38
+    width = CX_NG * pitch + 0.3
+    block.device("mcx", x0, y0)
+    block.device("cx_side", x0 - 1.8, y0 + 1.0)
+    block.device("cx_side", x0 + width + 0.8, y0 + 1.0)
+    block.device("cx_edge", x0 - 1.8, y0 - 2.0)
+    block.device("cx_edge", x0 - 1.8, y0 + finger + 0.8)
+    for index in range(CX_NG + 1):
+        x = x0 + 0.07 + index * pitch
+        block.rect("Metal1", x, y0 + finger, x + 0.16, y0 + finger + 1.2)
+    for x in (x0 - 1.5, x0 + width + 1.1):
+        block.rect("Metal1", x, y0 - 1.2, x + 0.4, y0 + finger + 1.2)
+    block.gate(x0 + 0.34, x0 + width - 0.34, y0 - 0.15, (x0 + 1.0, y0 - 0.43), metal2=True)
+    block.to_track((x0 + 1.0, y0 - 0.43), track["X"], lift=False)
+    block.rect("NWell", x0 - 3.4, y0 - 3.4, x0 + width + 3.4, y0 + finger + 3.4)
+
+    # Rail capacitor over the loop, bottom plate to the tie and top plate to the VRAIL track
+    block.device("cr", 4.0, 8.0)
+    block.cell.add(gdstk.rectangle((40.0, 0.2), (41.0, 7.6), layer=67))
+    block.device("via_m1_m5", 40.5, 0.5)
+    block.cell.add(gdstk.rectangle((43.0, 29.18), (54.32, 30.82), layer=126))
+    block.device("via_m1_tm1", track["VRAIL"], 30.0)
+
+    # Tracks
+    for name, (low, high) in {"F": (1.9, 13.0), "VCN": (4.15, 10.75), "VBN": (3.4, 14.5), "X": (2.65, y0 - 0.43),
+                              "VD": (-2.95, 25.0), "VRAIL": (4.9, 30.0)}.items():
+        block.wire("Metal3", [(track[name], low), (track[name], high)])
+
+    # Label the ports
+    block.label("VGN", "Metal2", *droop["gate"])
+    block.label("VBP", "Metal3", 3.0, 18.0)
+    block.label("VRAIL", "Metal3", track["VRAIL"], 20.0)
+    block.label("VDD", "Metal1", 30.0, 8.5)
+    block.label("VSS", "Metal1", 30.0, 0.5)
+
+    block.write()
+
+
+BLOCKS = {"fdsm_gm": draw_gm, "fdsm_ring": draw_ring, "fdsm_softrail": draw_softrail}
 
 if __name__ == "__main__":
     os.makedirs(OUT, exist_ok=True)
