@@ -13,7 +13,8 @@ import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 
 OUT = "build/gds"
-LAYER = {"GatPoly": 5, "Metal1": 8, "Metal2": 10, "Metal3": 30, "NWell": 31, "Metal4": 50}
+LAYER = {"GatPoly": 5, "Metal1": 8, "Metal2": 10, "Metal3": 30, "NWell": 31, "Metal4": 50, "Metal5": 67,
+         "TopMetal1": 126}
 LABEL = 25
 
 # MOS PCell with ng=1, in um: drain and source diffusions 0.3 wide, contact strips at their centres
@@ -422,7 +423,7 @@ def draw_ring():
     ring.write()
 
 
-# Compensation MOS capacitor at X, all fingers alike
+# Compensation MOS capacitor at X, width and length in um and fingers, to match the schematic
 CX_W, CX_L, CX_NG = 40.0, 20.0, 1
 
 
@@ -574,9 +575,9 @@ def draw_softrail():
 
     # Rail capacitor over the loop, bottom plate to the tie and top plate to the VRAIL track
     block.device("cr", 4.0, 8.0)
-    block.cell.add(gdstk.rectangle((40.0, 0.2), (41.0, 7.6), layer=67))
+    block.rect("Metal5", 40.0, 0.2, 41.0, 7.6)
     block.device("via_m1_m5", 40.5, 0.5)
-    block.cell.add(gdstk.rectangle((43.0, 29.18), (54.32, 30.82), layer=126))
+    block.rect("TopMetal1", 43.0, 29.18, 54.32, 30.82)
     block.device("via_m1_tm1", track["VRAIL"], 30.0)
 
     # Tracks
