@@ -1,0 +1,603 @@
+# Analog block layouts
+
+import math
+import os
+import sys
+
+import gdstk
+
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "python")
+sys.path[:0] = [KIT, os.path.join(KIT, "pycell4klayout-api", "source", "python")]
+
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+
+OUT = "build/gds"
+LAYER = {"GatPoly": 5, "Metal1": 8, "Metal2": 10, "Metal3": 30, "NWell": 31, "Metal4": 50, "Metal5": 67,
+         "TopMetal1": 126}
+LABEL = 25
+
+# MOS PCell with ng=1, in um: drain and source diffusions 0.3 wide, contact strips at their centres
+SD_WIDTH = 0.3
+STRIP = 0.15
+GATE_START = 0.34
+ENDCAP = 0.18
+
+VIAS = {
+    "via_m1": ("via_stack", {"b_layer": "Metal1", "t_layer": "Metal2", "vn_columns": 1, "vn_rows": 2}),
+    "via_m2": ("via_stack", {"b_layer": "Metal2", "t_layer": "Metal3", "vn_columns": 1, "vn_rows": 2}),
+    "via_m3": ("via_stack", {"b_layer": "Metal3", "t_layer": "Metal4", "vn_columns": 1, "vn_rows": 2}),
+    "via_poly": ("via_stack", {"b_layer": "GatPoly", "t_layer": "Metal1", "vn_columns": 2, "vn_rows": 1}),
+    "via_poly_m2": ("via_stack", {"b_layer": "Metal1", "t_layer": "Metal2", "vn_columns": 2, "vn_rows": 1}),
+}
+
+
+def make_devices(block, specs):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+
+    # Make each PCell and keep a static copy named for the block
+    names = {}
+    for key, (pcell, params) in {**VIAS, **specs}.items():
+        print(f"draw: {block}: {key} ({pcell})")
+        variant = layout.create_cell(pcell, "SG13_dev", params)
+        static = layout.cell(layout.convert_cell_to_static(variant.cell_index()))
+        static.name = f"{block}_{key}"
+        names[key] = static.name
+    for cell in [cell for cell in layout.each_cell() if cell.is_proxy()]:
+        layout.delete_cell(cell.cell_index())
+
+    # Read them back for gdstk
+    os.makedirs(os.path.join(OUT, "devices"), exist_ok=True)
+    path = os.path.join(OUT, "devices", f"{block}.gds")
+    layout.write(path)
+    cells = {cell.name: cell for cell in gdstk.read_gds(path).cells}
+    return {key: cells[name] for key, name in names.items()}
+
+
+class Block:
+    def __init__(self, name, specs=None, devices=None):
+        self.cell = gdstk.Cell(name)
+        self.devices = devices if devices is not None else make_devices(name, specs)
+
+    def part(self, name):
+        """A subcell drawn from this block's devices."""
+        return Block(name, devices=self.devices)
+
+    def place(self, part, x, y):
+        self.cell.add(gdstk.Reference(part.cell, (x, y)))
+
+    def device(self, key, x, y, rotation=0.0):
+        self.cell.add(gdstk.Reference(self.devices[key], (x, y), rotation=rotation))
+
+    def rect(self, layer, x1, y1, x2, y2):
+        self.cell.add(gdstk.rectangle((x1, y1), (x2, y2), layer=LAYER[layer]))
+
+    def wire(self, layer, points, width=0.3):
+        self.cell.add(*gdstk.FlexPath(points, width, ends="extended", layer=LAYER[layer]).to_polygons())
+
+    def label(self, text, layer, x, y):
+        self.cell.add(gdstk.Label(text, (x, y), layer=LAYER[layer], texttype=LABEL))
+
+    def stack(self, key, x, y, count, width, length):
+        """A series stack in one row, neighbours sharing a diffusion, with a poly bridge over the gates."""
+        pitch = length + 2 * GATE_START - SD_WIDTH
+        for index in range(count):
+            self.device(key, x + index * pitch, y)
+        top = y + width + ENDCAP
+        self.rect("GatPoly", x + GATE_START, top - 0.03, x + (count - 1) * pitch + GATE_START + length, top + 0.5)
+        return {
+            "first": (x + STRIP, y + width / 2),
+            "last": (x + count * pitch + STRIP, y + width / 2),
+            "gate": (x + 1.0, top + 0.25),
+            "end": x + count * pitch + SD_WIDTH,
+        }
+
+    def gate_via(self, point):
+        self.device("via_poly", *point)
+        self.device("via_poly_m2", *point)
+
+    def lift(self, point):
+        """Stack vias from Metal1 up to Metal3, with enough Metal2 for its minimum area."""
+        self.device("via_m1", *point)
+        self.device("via_m2", *point)
+        x, y = point
+        self.rect("Metal2", x - 0.15, y - 0.35, x + 0.15, y + 0.35)
+
+    def gate(self, x1, x2, y_end, pad, metal2=False):
+        """Run a gate's poly from its end y_end to a contact at pad, with a via on to Metal2 if asked."""
+        x, y = pad
+        self.rect("GatPoly", x1, min(y_end, y), x2, max(y_end, y))
+        self.rect("GatPoly", min(x1, x - 0.32), y - 0.15, max(x2, x + 0.32), y + 0.15)
+        self.device("via_poly", x, y)
+        if metal2:
+            self.device("via_poly_m2", x, y)
+            self.rect("Metal2", x - 0.35, y - 0.15, x + 0.35, y + 0.15)
+
+    def to_track(self, point, track_x, lift=True):
+        """Run a point out on Metal2 to a vertical Metal3 track."""
+        if lift:
+            self.device("via_m1", *point)
+        self.wire("Metal2", [point, (track_x, point[1])])
+        self.device("via_m2", track_x, point[1])
+
+    def serpentine(self, key, x, y_top, length, count, pitch, links_right):
+        """Equal rppd segments along x, joined in series at alternate ends, with a dummy above and below."""
+        heads = []
+        for index in range(count + 2):
+            y = y_top - index * pitch
+            self.device(key, x, y, rotation=-math.pi / 2)
+            heads.append(((x - 0.28, y - 0.25), (x + length + 0.28, y - 0.25)))
+        segments = heads[1:-1]
+        for index in range(count - 1):
+            side = 1 if (index % 2 == 0) == links_right else 0
+            (x_head, y_upper), (_, y_lower) = segments[index][side], segments[index + 1][side]
+            self.rect("Metal1", x_head - 0.15, y_lower - 0.23, x_head + 0.15, y_upper + 0.23)
+        return segments, (heads[0], heads[-1])
+
+    def write(self):
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(self.cell, *self.cell.dependencies(True))
+        path = os.path.join(OUT, f"{self.cell.name}.gds")
+        library.write_gds(path)
+        print(f"draw: wrote {path}")
+
+
+def draw_gm():
+    block = Block("fdsm_gm", {
+        "m1": ("nmos", {"model": "sg13_lv_nmos", "w": "10u", "l": "10u", "ng": "1"}),
+        "m2": ("nmos", {"model": "sg13_lv_nmos", "w": "12u", "l": "10u", "ng": "1"}),
+        "m3": ("nmos", {"model": "sg13_lv_nmos", "w": "4u", "l": "10u", "ng": "1"}),
+        "m56": ("pmos", {"model": "sg13_lv_pmos", "w": "3u", "l": "10u", "ng": "1"}),
+        "r_in": ("rppd", {"w": "0.5u", "l": "114.5u", "b": "0"}),
+        "r4": ("rppd", {"w": "0.5u", "l": "103.125u", "b": "0"}),
+        "tap_long": ("ptap1", {"w": "120u", "l": "1u"}),
+        "tap_row": ("ptap1", {"w": "85u", "l": "1u"}),
+        "well_tap": ("ntap1", {"w": "83.34u", "l": "1u"}),
+    })
+    print("draw: fdsm_gm: placing")
+
+    # M1 alone, left of the rows
+    block.device("m1", 0.0, 2.0)
+    block.rect("GatPoly", GATE_START, 12.0 + ENDCAP - 0.03, GATE_START + 10.0, 12.68)
+    m1 = {"drain": (STRIP, 7.0), "gate": (1.0, 12.43)}
+    block.gate_via(m1["gate"])
+
+    # Stacks, NMOS below and PMOS in one well above
+    row_x = 11.28
+    m2 = block.stack("m2", row_x, 2.0, 8, 12.0, 10.0)
+    m3 = block.stack("m3", row_x, 16.5, 8, 4.0, 10.0)
+    m6 = block.stack("m56", row_x, 25.0, 8, 3.0, 10.0)
+    m5 = block.stack("m56", row_x, 30.0, 8, 3.0, 10.0)
+    for stack in (m2, m3, m5, m6):
+        block.gate_via(stack["gate"])
+    row_end = m2["end"]
+
+    # Tie the substrate and the well
+    block.device("tap_long", -10.0, 0.0)
+    block.device("tap_row", 11.0, 22.0)
+    block.rect("NWell", row_x - 1.0, 24.0, row_end + 1.0, 36.5)
+    block.device("well_tap", row_x, 34.5)
+
+    # Join M1's source to M2's top drain (IX)
+    block.rect("Metal1", 10.45, 2.0, row_x + 0.23, 12.0)
+
+    # Rails on Metal1
+    block.rect("Metal1", row_end - 0.23, 0.5, row_end - 0.07, 2.0)
+    block.rect("Metal1", row_end - 0.23, 25.0, row_end - 0.07, 35.0)
+    block.rect("Metal1", 95.2, 0.5, 95.5, 22.5)
+
+    # Resistor serpentines below, each between two substrate ties
+    r4, r4_dummies = block.serpentine("r4", -7.0, -1.2, 103.125, 16, 1.5, links_right=False)
+    block.device("tap_long", -10.0, -29.4)
+    r_in, r_in_dummies = block.serpentine("r_in", -7.0, -30.4, 114.5, 16, 1.5, links_right=True)
+    block.device("tap_long", -10.0, -58.6)
+    block.rect("Metal1", 109.0, -58.5, 109.5, 0.9)
+
+    # Short every dummy to the tie beside it
+    for dummy, tie_y in ((r4_dummies[0], 0.1), (r_in_dummies[0], -28.5)):
+        for x, y in dummy:
+            block.rect("Metal1", x - 0.15, y - 0.23, x + 0.15, tie_y)
+    for dummy, tie_y in ((r4_dummies[1], -28.5), (r_in_dummies[1], -57.7)):
+        for x, y in dummy:
+            block.rect("Metal1", x - 0.15, tie_y, x + 0.15, y + 0.23)
+
+    # Ground R4's low end through its bottom dummy
+    (x, y), (_, y_dummy) = r4[-1][1], r4_dummies[1][1]
+    block.rect("Metal1", x - 0.15, y_dummy, x + 0.15, y)
+
+    # Gate and drain nets on Metal3 tracks at the left
+    track = {"VGN": -1.5, "VB1": -3.0, "VBP": -4.5}
+    block.to_track(m1["drain"], track["VGN"])
+    block.to_track(m2["gate"], track["VGN"], lift=False)
+    block.to_track(m5["first"], track["VGN"])
+    block.wire("Metal3", [(track["VGN"], m1["drain"][1]), (track["VGN"], m5["first"][1])])
+
+    block.to_track(m1["gate"], track["VB1"], lift=False)
+    block.to_track(m3["first"], track["VB1"])
+    block.to_track(m3["gate"], track["VB1"], lift=False)
+    block.to_track(m6["first"], track["VB1"])
+    block.wire("Metal3", [(track["VB1"], m1["gate"][1]), (track["VB1"], m6["first"][1])])
+
+    block.to_track(m6["gate"], track["VBP"], lift=False)
+    block.to_track(m5["gate"], track["VBP"], lift=False)
+    block.wire("Metal3", [(track["VBP"], m6["gate"][1]), (track["VBP"], 36.0)])
+
+    # Bring IX from R_in's last segment up the left side
+    ix = (row_x - 0.3, 3.0)
+    block.device("via_m1", *ix)
+    block.device("via_m1", *r_in[-1][0])
+    block.wire("Metal2", [r_in[-1][0], (-9.0, r_in[-1][0][1]), (-9.0, ix[1]), ix])
+
+    # Bring VX1 from M3's source down the right side to R4
+    block.device("via_m1", *m3["last"])
+    block.device("via_m1", *r4[0][1])
+    block.wire("Metal2", [m3["last"], (r4[0][1][0], m3["last"][1]), r4[0][1]])
+
+    # Label the ports
+    block.label("VIN", "Metal1", *r_in[0][0])
+    block.label("IX", "Metal2", -9.0, -10.0)
+    block.label("VGN", "Metal3", track["VGN"], 20.0)
+    block.label("VBP", "Metal3", track["VBP"], 35.0)
+    block.label("VDD", "Metal1", row_x + 40.0, 35.0)
+    block.label("VSS", "Metal1", 50.0, 0.5)
+
+    block.write()
+
+
+# Timing gate width in um, the value that a timing trim changes. Up to 8 um fits under the VBPR track.
+TIMING_GATE_W = 6.1
+
+
+def draw_stage(ring):
+    """One ring stage from IN to OUT with its tap pair on IN, in a cell of its own."""
+    stage = ring.part("fdsm_ring_stage")
+    p_row = 6.5
+
+    # Rail switch and starver, NMOS side
+    stage.device("sw_n", 0.0, 0.0)
+    stage.device("st_n", 2.0, 0.0)
+    stage.rect("Metal1", 0.07, -1.0, 0.23, 0.0)
+    stage.rect("Metal1", 0.6, 0.1, 2.23, 0.5)
+    stage.rect("Metal1", 10.45, 0.0, 10.61, p_row - 0.28)
+    stage.gate(0.34, 0.49, 4.15, (0.3, 4.43))
+    stage.gate(2.34, 10.34, 0.75, (6.34, 1.03), metal2=True)
+
+    # Rail switch and starver, PMOS side, sharing the diffusion SP
+    stage.device("sw_p", 0.0, p_row)
+    stage.device("st_p", 0.53, p_row)
+    stage.rect("Metal1", 0.07, p_row + 8.0, 0.23, 16.0)
+    stage.rect("Metal1", 2.98, p_row - 0.58, 3.14, p_row)
+    stage.gate(0.34, 0.49, p_row - 0.15, (0.3, p_row - 0.43))
+    stage.gate(0.87, 2.87, p_row + 8.15, (1.87, p_row + 8.43), metal2=True)
+
+    # Timing gate, source and drain on VRAIL
+    stage.device("gate_c", 5.0, p_row)
+    for x in (5.07, 9.45):
+        stage.rect("Metal1", x, p_row + TIMING_GATE_W, x + 0.16, 16.0)
+    stage.gate(5.34, 9.34, p_row - 0.15, (7.34, p_row - 0.43))
+
+    # Tap inverters, each with one poly column for both gates
+    for x in (12.0, 14.5):
+        stage.device("inv_n", x, 0.0)
+        stage.device("inv_p", x, p_row)
+        stage.rect("Metal1", x + 0.07, -1.0, x + 0.23, 0.0)
+        stage.rect("Metal1", x + 0.07, p_row + 1.0, x + 0.23, 16.0)
+        stage.rect("Metal1", x + 0.95, 0.0, x + 1.11, p_row + 1.0)
+        stage.gate(x + 0.34, x + 0.84, 0.6, (x + 0.09, 5.2))
+        stage.rect("GatPoly", x + 0.34, 0.6, x + 0.84, p_row - 0.1)
+
+    # Join OUT: starver drains and the timing gate
+    stage.rect("Metal1", 2.98, p_row - 0.58, 10.61, p_row - 0.28)
+
+    # Join IN: switch gates, then over to the first inverter
+    stage.rect("Metal1", 0.15, 4.43, 0.45, p_row - 0.43)
+    stage.device("via_m1", 0.3, 5.2)
+    stage.wire("Metal2", [(0.3, 5.2), (12.09, 5.2)])
+    stage.device("via_poly_m2", 12.09, 5.2)
+
+    # Drive the second inverter from the first
+    stage.rect("Metal1", 12.95, 5.05, 14.59, 5.35)
+
+    # Pins on Metal3, IN below the node tracks and OUT above them
+    stage.device("via_m2", 5.0, 5.2)
+    stage.lift((3.06, 12.5))
+    return stage
+
+
+def draw_ring():
+    ring = Block("fdsm_ring", {
+        "seg": ("nmos", {"model": "sg13_lv_nmos", "w": "12u", "l": "10u", "ng": "1"}),
+        "diode_p": ("pmos", {"model": "sg13_lv_pmos", "w": "24u", "l": "2u", "ng": "3"}),
+        "diode_n": ("nmos", {"model": "sg13_lv_nmos", "w": "1.8u", "l": "8u", "ng": "3"}),
+        "hold_p": ("pmos", {"model": "sg13_lv_pmos", "w": "4u", "l": "4u", "ng": "1"}),
+        "hold_n": ("nmos", {"model": "sg13_lv_nmos", "w": "4u", "l": "4u", "ng": "1"}),
+        "sw_p": ("pmos", {"model": "sg13_lv_pmos", "w": "8u", "l": "0.15u", "ng": "1"}),
+        "sw_n": ("nmos", {"model": "sg13_lv_nmos", "w": "4u", "l": "0.15u", "ng": "1"}),
+        "st_p": ("pmos", {"model": "sg13_lv_pmos", "w": "8u", "l": "2u", "ng": "1"}),
+        "st_n": ("nmos", {"model": "sg13_lv_nmos", "w": "0.6u", "l": "8u", "ng": "1"}),
+        "gate_c": ("pmos", {"model": "sg13_lv_pmos", "w": f"{TIMING_GATE_W}u", "l": "4u", "ng": "1"}),
+        "inv_n": ("nmos", {"model": "sg13_lv_nmos", "w": "0.5u", "l": "0.5u", "ng": "1"}),
+        "inv_p": ("pmos", {"model": "sg13_lv_pmos", "w": "1u", "l": "0.5u", "ng": "1"}),
+        "tap": ("ptap1", {"w": "85u", "l": "1u"}),
+        "well_tap": ("ntap1", {"w": "85u", "l": "1u"}),
+    })
+    print("draw: fdsm_ring: placing")
+    n_row, p_row = 14.9, 21.4
+    track_vbn, track_vbpr = n_row + 1.03, p_row + 8.43
+
+    # Copy of M2 below, tied to the substrate above it
+    copy = ring.stack("seg", 0.0, 0.0, 8, 12.0, 10.0)
+    ring.gate_via(copy["gate"])
+    ring.rect("Metal2", copy["gate"][0] - 0.35, copy["gate"][1] - 0.15, copy["gate"][0] + 0.35, copy["gate"][1] + 0.15)
+    ring.device("tap", -0.8, 13.2)
+    ring.rect("Metal1", copy["end"] - 0.23, 12.0, copy["end"] - 0.07, 13.5)
+
+    # Bring the copy's drain up to VBPR on the left edge
+    ring.lift(copy["first"])
+    ring.wire("Metal3", [copy["first"], (copy["first"][0], track_vbpr)])
+    ring.device("via_m2", copy["first"][0], track_vbpr)
+
+    # NMOS diode and hold capacitor on VBN
+    ring.device("diode_n", 0.5, n_row)
+    for x in (0.57, 17.33):
+        ring.rect("Metal1", x, 14.0, x + 0.16, n_row)
+    for x in (8.95, 25.71):
+        ring.rect("Metal1", x, n_row, x + 0.16, track_vbn + 0.35)
+        ring.device("via_m1", x + 0.08, track_vbn)
+    ring.gate(0.84, 25.6, n_row + 0.75, (4.84, track_vbn), metal2=True)
+    ring.device("hold_n", 27.5, n_row)
+    for x in (27.57, 31.95):
+        ring.rect("Metal1", x, 14.0, x + 0.16, n_row)
+    ring.gate(27.84, 31.84, n_row + 4.15, (29.84, n_row + 4.43), metal2=True)
+    ring.wire("Metal2", [(29.84, n_row + 4.43), (29.84, track_vbn)])
+
+    # PMOS diode on VBPR
+    ring.device("diode_p", 1.0, p_row)
+    for x in (1.07, 5.83):
+        ring.rect("Metal1", x, p_row + 8.0, x + 0.16, 31.0)
+    for x in (3.45, 8.21):
+        ring.rect("Metal1", x, p_row + 8.0, x + 0.16, track_vbpr + 0.35)
+        ring.device("via_m1", x + 0.08, track_vbpr)
+    ring.gate(1.34, 8.1, p_row + 8.15, (2.34, track_vbpr), metal2=True)
+
+    # PMOS copy into the NMOS diode
+    ring.device("diode_p", 10.0, p_row)
+    for x in (10.07, 14.83):
+        ring.rect("Metal1", x, p_row + 8.0, x + 0.16, 31.0)
+    for x in (12.45, 17.21):
+        ring.rect("Metal1", x, p_row - 0.58, x + 0.16, p_row)
+    ring.rect("Metal1", 12.45, p_row - 0.58, 17.37, p_row - 0.28)
+    ring.wire("Metal1", [(12.53, p_row - 0.43), (12.53, track_vbn)])
+    ring.device("via_m1", 12.53, track_vbn)
+    ring.gate(10.34, 17.1, p_row + 8.15, (11.34, track_vbpr), metal2=True)
+
+    # PMOS hold capacitor on VBPR
+    ring.device("hold_p", 19.5, p_row)
+    for x in (19.57, 23.95):
+        ring.rect("Metal1", x, p_row + 4.0, x + 0.16, 31.0)
+    ring.gate(19.84, 23.84, p_row + 4.15, (21.84, track_vbpr), metal2=True)
+
+    # Three stages in a row, all the same way round
+    stage = draw_stage(ring)
+    origins = [34.0 + 17.0 * index for index in range(3)]
+    for x in origins:
+        ring.place(stage, x, n_row)
+
+    # Bias rails across the stages
+    ring.wire("Metal2", [(4.84, track_vbn), (origins[-1] + 6.34, track_vbn)])
+    ring.wire("Metal2", [(copy["first"][0], track_vbpr), (origins[-1] + 1.87, track_vbpr)])
+
+    # Ring nodes on Metal4 tracks of one length, each between its pins, so every node has the same wire.
+    # A VSS track on either side of each node track gives every node the same neighbours.
+    tracks = [n_row + 8.2 + 1.6 * index for index in range(3)]
+    shields = [n_row + 7.4 + 1.6 * index for index in range(4)]
+    left, right = origins[0] + 3.06 - 0.3, origins[-1] + 5.0 + 0.3
+    for y in tracks:
+        ring.wire("Metal4", [(left, y), (right, y)])
+    for y in shields:
+        ring.wire("Metal4", [(left - 1.5, y), (right + 0.3, y)])
+        ring.device("via_m3", left - 1.2, y)
+    ring.lift((left - 1.2, 13.7))
+    ring.wire("Metal3", [(left - 1.2, 13.7), (left - 1.2, shields[-1])])
+    for index, x in enumerate(origins):
+        pin_in, pin_out = (x + 5.0, n_row + 5.2), (x + 3.06, n_row + 12.5)
+        for (px, py), y in ((pin_in, tracks[index]), (pin_out, tracks[(index + 1) % 3])):
+            ring.wire("Metal3", [(px, py), (px, y)])
+            ring.device("via_m3", px, y)
+
+    # Well over every PMOS, tied to VRAIL along the top
+    ring.rect("NWell", -0.9, p_row - 0.8, 84.6, 31.94)
+    ring.device("well_tap", -0.8, 30.7)
+
+    # Label the ports
+    x = origins[0]
+    for name, px in (("P", 13.03), ("N", 15.53)):
+        ring.rect("Metal1", x + px - 0.08, n_row + 2.0, x + px + 0.08, n_row + 3.0)
+        ring.label(name, "Metal1", x + px, n_row + 2.5)
+    ring.label("VGN", "Metal2", *copy["gate"])
+    ring.label("VRAIL", "Metal1", 42.0, 31.2)
+    ring.label("VSS", "Metal1", 42.0, 13.7)
+
+    ring.write()
+
+
+# Compensation MOS capacitor at X, width and length in um and fingers, to match the schematic
+CX_W, CX_L, CX_NG = 40.0, 20.0, 1
+
+
+def draw_softrail():
+    finger = CX_W / CX_NG
+    block = Block("fdsm_softrail", {
+        "md": ("pmos", {"model": "sg13_lv_pmos", "w": "6u", "l": "10u", "ng": "1"}),
+        "mx": ("pmos", {"model": "sg13_lv_pmos", "w": "3u", "l": "10u", "ng": "1"}),
+        "mg": ("pmos", {"model": "sg13_lv_pmos", "w": "1.5u", "l": "10u", "ng": "1"}),
+        "mw": ("nmos", {"model": "sg13_lv_nmos", "w": "0.3u", "l": "10u", "ng": "1"}),
+        "mf": ("pmos", {"model": "sg13_lv_pmos", "w": "8.5u", "l": "4u", "ng": "1"}),
+        "mp": ("pmos", {"model": "sg13_lv_pmos", "w": "10u", "l": "0.5u", "ng": "1"}),
+        "mcx": ("pmos", {"model": "sg13_lv_pmos", "w": f"{CX_W:g}u", "l": f"{CX_L:g}u", "ng": str(CX_NG)}),
+        "mnb": ("nmos", {"model": "sg13_lv_nmos", "w": "4u", "l": "4u", "ng": "2"}),
+        "mcas": ("nmos", {"model": "sg13_lv_nmos", "w": "2u", "l": "1u", "ng": "1"}),
+        "mbn": ("nmos", {"model": "sg13_lv_nmos", "w": "2u", "l": "4u", "ng": "1"}),
+        "mbl": ("nmos", {"model": "sg13_lv_nmos", "w": "0.8u", "l": "4u", "ng": "1"}),
+        "mcd": ("nmos", {"model": "sg13_lv_nmos", "w": "1u", "l": "1u", "ng": "1"}),
+        "mkd": ("nmos", {"model": "sg13_lv_nmos", "w": "0.5u", "l": "4u", "ng": "1"}),
+        "rd": ("rppd", {"w": "0.5u", "l": "57.5u", "b": "0"}),
+        "cr": ("cmim", {"w": "40u", "l": "40u"}),
+        "via_m1_m5": ("via_stack", {"b_layer": "Metal1", "t_layer": "Metal5", "vn_columns": 2, "vn_rows": 2}),
+        "via_m1_tm1": ("via_stack", {"b_layer": "Metal1", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2}),
+        "tap": ("ptap1", {"w": "67u", "l": "1u"}),
+        "well_tap": ("ntap1", {"w": "59u", "l": "1u"}),
+        "rail_tap": ("ntap1", {"w": "6u", "l": "1u"}),
+        "cx_side": ("ntap1", {"w": "1u", "l": f"{finger - 2.2:g}u"}),
+        "cx_edge": ("ntap1", {"w": f"{CX_NG * (CX_L + 0.38) + 0.3 + 3.6:g}u", "l": "1u"}),
+    })
+    print("draw: fdsm_softrail: placing")
+    track = {"F": 46.0, "VCN": 47.5, "VBN": 49.0, "X": 50.5, "VD": 52.0, "VRAIL": 53.5}
+    row = 1.7
+
+    # Substrate ties above and below the resistor
+    block.device("tap", -1.0, 0.0)
+    block.device("tap", -1.0, -29.4)
+
+    # R_D as 16 segments of 57.5 um, its top end on VD and its low end grounded through the lower dummy
+    rd, dummies = block.serpentine("rd", 2.0, -1.2, 57.5, 16, 1.5, links_right=False)
+    for x, y in dummies[0]:
+        block.rect("Metal1", x - 0.15, y - 0.23, x + 0.15, 0.1)
+    for x, y in dummies[1]:
+        block.rect("Metal1", x - 0.15, -28.5, x + 0.15, y + 0.23)
+    (x, y), (_, y_dummy) = rd[-1][1], dummies[1][1]
+    block.rect("Metal1", x - 0.15, y_dummy, x + 0.15, y)
+    block.rect("Metal1", -0.7, -29.0, -0.3, 0.5)
+    block.to_track(rd[0][1], track["VD"])
+
+    # Sink, cascode and bias diodes in one NMOS row on the upper tie
+    block.device("mkd", 2.0, row)
+    block.device("mcd", 8.0, row)
+    block.device("mcas", 11.0, row)
+    block.device("mnb", 14.0, row)
+    block.device("mbn", 25.0, row)
+    block.device("mbl", 31.5, row)
+    for x in (2.07, 14.07, 22.83, 25.07, 31.57):
+        block.rect("Metal1", x, 0.5, x + 0.16, row)
+    block.gate(2.34, 6.34, row + 0.65, (4.34, row + 0.93))
+    block.gate(8.34, 9.34, row + 1.15, (8.84, row + 1.43))
+    block.gate(11.34, 12.34, row + 2.15, (11.84, row + 2.43))
+    block.gate(14.34, 22.72, row + 2.15, (16.34, row + 2.43))
+    block.gate(25.34, 29.34, row + 2.15, (27.34, row + 2.43))
+    block.gate(31.84, 35.84, row + 0.95, (33.84, row + 1.23))
+
+    # Join K, VCN and VBN in Metal1
+    block.rect("Metal1", 6.45, row + 0.5, 6.61, row + 1.08)
+    block.rect("Metal1", 4.04, row + 0.78, 8.23, row + 1.08)
+    block.rect("Metal1", 9.45, row + 1.0, 9.61, row + 2.58)
+    block.rect("Metal1", 8.69, row + 1.43, 8.99, row + 2.58)
+    block.rect("Metal1", 8.54, row + 2.28, 12.14, row + 2.58)
+    block.rect("Metal1", 29.45, row + 2.0, 29.61, row + 2.58)
+    block.rect("Metal1", 16.04, row + 2.28, 33.99, row + 2.58)
+    block.rect("Metal1", 33.69, row + 1.23, 33.99, row + 2.58)
+    block.rect("Metal1", 35.95, row + 0.8, 36.11, 5.25)
+
+    # Take the row's nets to the tracks on the right, one Metal2 lane each
+    block.device("via_m1", 11.15, 1.9)
+    block.wire("Metal2", [(11.15, 1.9), (18.53, 1.9)])
+    block.to_track((18.53, 1.9), track["F"])
+    block.to_track((12.53, 2.65), track["X"])
+    block.to_track((29.53, 3.4), track["VBN"])
+    block.to_track((10.0, 4.15), track["VCN"])
+    block.to_track((36.03, 4.9), track["VRAIL"])
+
+    # Droop copy of the control current from VD
+    droop = block.stack("mw", 2.0, 5.5, 6, 0.3, 10.0)
+    block.gate_via(droop["gate"])
+    block.rect("Metal2", droop["gate"][0] - 0.35, droop["gate"][1] - 0.15, droop["gate"][0] + 0.35, droop["gate"][1] + 0.15)
+    block.rect("Metal1", droop["last"][0] - 0.08, 0.5, droop["last"][0] + 0.08, 5.5)
+    for index in range(1, 6):
+        x = droop["first"][0] + index * 10.38
+        block.rect("Metal1", x - 0.08, 5.2, x + 0.08, 5.8)
+    block.to_track((droop["first"][0], 5.65), track["VD"])
+
+    # PMOS stacks from VDD on VBP, each ending on a track
+    stacks = {}
+    for key, name, y, width in (("mg", "VCN", 10.0, 1.5), ("mx", "VBN", 13.0, 3.0), ("mx", "X", 17.5, 3.0), ("md", "VD", 22.0, 6.0)):
+        stacks[name] = block.stack(key, 2.0, y, 4, width, 10.0)
+        block.to_track(stacks[name]["last"], track[name])
+        point = stacks[name]["gate"]
+        block.gate_via(point)
+        block.rect("Metal2", point[0] - 0.35, point[1] - 0.15, point[0] + 0.35, point[1] + 0.15)
+        block.device("via_m2", *point)
+    block.wire("Metal3", [stacks["VCN"]["gate"], stacks["VD"]["gate"]])
+    block.rect("Metal1", 2.07, 8.5, 2.23, 31.5)
+
+    # Pass device beside the stacks
+    block.device("mp", 57.0, 10.0)
+    block.rect("Metal1", 57.07, 8.5, 57.23, 10.0)
+    block.gate(57.34, 57.84, 9.85, (58.2, 9.57))
+    block.to_track((58.2, 9.57), track["X"], lift=False)
+    block.device("via_poly_m2", 58.2, 9.57)
+    block.to_track((58.03, 15.0), track["VRAIL"])
+
+    # VDD well and its tie
+    block.device("well_tap", 1.0, 8.0)
+    block.rect("NWell", 0.7, 7.6, 60.5, 31.5)
+
+    # Replica follower in a well of its own on VRAIL
+    block.device("mf", 66.0, 12.0)
+    block.rect("NWell", 64.5, 10.5, 72.5, 23.5)
+    block.device("rail_tap", 65.5, 21.8)
+    block.rect("Metal1", 66.07, 20.5, 66.23, 22.3)
+    block.gate(66.34, 70.34, 11.85, (68.34, 11.57))
+    block.device("via_poly_m2", 68.34, 11.57)
+    block.to_track((68.34, 11.57), track["VD"], lift=False)
+    block.to_track((70.53, 13.0), track["F"])
+    block.to_track((66.15, 17.0), track["VRAIL"])
+
+    # Compensation capacitor above, tied on all four sides so every finger stays near a tie.
+    # The side ties stop short of the others because their buried layers must stay 1.5 um apart,
+    # and the well reaches 1 um past every tie so that the buried layer it implies covers theirs.
+    x0, y0 = 2.0, 33.0
+    pitch = CX_L + 0.38
+    width = CX_NG * pitch + 0.3
+    block.device("mcx", x0, y0)
+    block.device("cx_side", x0 - 1.8, y0 + 1.0)
+    block.device("cx_side", x0 + width + 0.8, y0 + 1.0)
+    block.device("cx_edge", x0 - 1.8, y0 - 2.0)
+    block.device("cx_edge", x0 - 1.8, y0 + finger + 0.8)
+    for index in range(CX_NG + 1):
+        x = x0 + 0.07 + index * pitch
+        block.rect("Metal1", x, y0 + finger, x + 0.16, y0 + finger + 1.2)
+    for x in (x0 - 1.5, x0 + width + 1.1):
+        block.rect("Metal1", x, y0 - 1.2, x + 0.4, y0 + finger + 1.2)
+    block.gate(x0 + 0.34, x0 + width - 0.34, y0 - 0.15, (x0 + 1.0, y0 - 0.43), metal2=True)
+    block.to_track((x0 + 1.0, y0 - 0.43), track["X"], lift=False)
+    block.rect("NWell", x0 - 3.4, y0 - 3.4, x0 + width + 3.4, y0 + finger + 3.4)
+
+    # Rail capacitor over the loop, bottom plate to the tie and top plate to the VRAIL track
+    block.device("cr", 4.0, 8.0)
+    block.rect("Metal5", 40.0, 0.2, 41.0, 7.6)
+    block.device("via_m1_m5", 40.5, 0.5)
+    block.rect("TopMetal1", 43.0, 29.18, 54.32, 30.82)
+    block.device("via_m1_tm1", track["VRAIL"], 30.0)
+
+    # Tracks
+    for name, (low, high) in {"F": (1.9, 13.0), "VCN": (4.15, 10.75), "VBN": (3.4, 14.5), "X": (2.65, y0 - 0.43),
+                              "VD": (-2.95, 25.0), "VRAIL": (4.9, 30.0)}.items():
+        block.wire("Metal3", [(track[name], low), (track[name], high)])
+
+    # Label the ports
+    block.label("VGN", "Metal2", *droop["gate"])
+    block.label("VBP", "Metal3", 3.0, 18.0)
+    block.label("VRAIL", "Metal3", track["VRAIL"], 20.0)
+    block.label("VDD", "Metal1", 30.0, 8.5)
+    block.label("VSS", "Metal1", 30.0, 0.5)
+
+    block.write()
+
+
+BLOCKS = {"fdsm_gm": draw_gm, "fdsm_ring": draw_ring, "fdsm_softrail": draw_softrail}
+
+if __name__ == "__main__":
+    os.makedirs(OUT, exist_ok=True)
+    for name in sys.argv[1:] or BLOCKS:
+        BLOCKS[name]()

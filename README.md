@@ -37,8 +37,9 @@ Every figure below comes from the schematic of the first-cut circuit with juncti
 loads, from one run of `.ci/run` (`make test`, then `signoff run signoff/fdsm.toml`) on a fresh clone of this
 tree, which ended in `SIGNOFF OPEN`: every row that failed is on the pending list. That run took 4507 s on
 8 cores with another run sharing the machine, and a second run on this tree's code took 3742 s, most of
-it the whole-circuit deck at three corners side by side. Fold figures span the row's 16 mismatch seeds. No block is drawn yet, so no
-figure is from an extracted layout, and the model is not built, so no figure is from the model.
+it the whole-circuit deck at three corners side by side. Fold figures span the row's 16 mismatch seeds.
+The transconductor, the ring and the soft rail are drawn (see Layout), but their layouts have not joined
+these benches, so no figure here is from an extracted layout. The model is not built, so no figure is from the model.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -103,6 +104,9 @@ match the CI run above.
 | noise (four short transients and one .noise) | 148 s |
 | startup (80 us) | 252 to 364 s |
 | loop (.ac of both loops) | 28 s |
+| gm_margin (fdsm_gm.toml, eight DC sweeps) | 5 s |
+| ring_alone (fdsm_ring.toml, one 24 us transient of the extracted ring) | 21 s |
+| softrail_alone (fdsm_softrail.toml, one operating point) | 2 s |
 | power (40 us) | 206 s |
 | dac_dc (64 operating points and seven IX sweeps) | 13 to 18 s |
 
@@ -113,6 +117,101 @@ print each bench's CPU time, so the table above was not remeasured.
 That deck takes the loose step settings that counts allow (relative tolerance 1e-3). Its ring runs at
 1.4818 clocks at code 28 and mid-scale, against 1.4807 clocks from the front-end bench at that code, a
 0.08% difference.
+
+## Layout
+
+The transconductor fdsm_gm is drawn by `layout/draw.py`, a gdstk script that takes its devices from the
+kit's KLayout PCells (library SG13_dev) and places and wires them. `make layout` writes
+`build/gds/fdsm_gm.gds`, and `make plots` draws the picture below from it. R_in and R4 are serpentines of
+16 equal rppd segments (114.5 um and 103.125 um) with a shorted dummy at each end. M2's eight segments sit
+in one row, and the devices of every stack share their diffusions. The PMOS stacks M5 and M6 share one
+n-well above the NMOS, and VGN, VB1 and VBP run on Metal3 tracks at the left.
+
+![fdsm_gm layout](doc/plots/fdsm_gm_layout.png)
+
+`signoff run signoff/fdsm_gm.toml -j 2` judges the block on its own. Its row is M2's saturation margin,
+the least of codes 0 and 63 at inputs 0.3 and 0.9 V, from the DC testbench `benches/gm_margin.sp` on the
+extracted netlist. One run on this tree gave the figures below and ended in `SIGNOFF OPEN`, because the
+row fails at ff_hot and is on the pending list. The run took 18 s on two cores.
+
+| Check | Result |
+|---|---|
+| Area | 11421 um^2 (120.1 by 95.1 um) |
+| DRC (KLayout deck, one thread) | no violation, 12 s of CPU |
+| LVS | 35 devices and 6 ports match, about 1 s |
+| Extraction | 730 fF of wiring capacitance, about 1 s |
+| m2_margin (at least 50 mV) | 61.5 mV at tt, 111.6 mV at ss_cold, 9.9 mV at ff_hot |
+
+LVS merges the series segments and drops the shorted dummies, so the schematic keeps one device for each
+resistor. Note that every segment adds its own contact heads, so the extracted R_in is 0.23% above the
+schematic's (932.6 against 930.5 kOhm at tt).
+
+The ring fdsm_ring is drawn by the same script. Its three stages are one cell placed three times the same
+way round, and each contains its rail switches, starvers, timing gate and the inverter pair on its input
+node, so the output taps on R0 and the dummies on R1 and R2 are identical. The nodes R0, R1 and R2 run on
+Metal4 tracks of one length across the stages. Every stage takes its input from a track below and drives
+its output into a track above, so each node carries the same wire whichever stage drives it, the feedback
+from R2 to R0 included. A VSS track on either side of each node track keeps the three nodes' wiring equal
+(17.7 to 17.8 fF each) and their coupling to one another under 0.6 fF. The copy of M2 (eight 12u/10u segments) lies in one row under the ring, and the
+bias diodes and hold capacitors sit to the left of the stages. All PMOS share one n-well on VRAIL, tied
+along the top edge, and VBPR and VBN run on Metal2 across the stages. The timing gate's width is the
+constant `TIMING_GATE_W` in `layout/draw.py`.
+
+![fdsm_ring layout](doc/plots/fdsm_ring_layout.png)
+
+`signoff run signoff/fdsm_ring.toml -j 2` judges the ring on its own and ends in `SIGNOFF PASS`. Its row
+is the ring frequency from `benches/ring_alone.sp`, where the rail is held at 0.8 V and VGN comes from
+3 uA into a diode stand-in of M2. The deck measures two windows of five periods and prints the frequency
+only when they agree within 0.1%, so a stopped or drifting ring fails the row. The window of 1.2 to
+1.65 MHz covers the schematic's 1.27 to 1.61 MHz, less 2 to 3% for the layout's wiring, and leaves 4 to
+5% on either side of the extracted figures for a trim of the timing gates. The run took 40 s on two cores.
+
+| Check | Result |
+|---|---|
+| Area | 2751 um^2 (85.6 by 32.1 um) |
+| DRC (KLayout deck, one thread) | no violation, 11 s of CPU |
+| LVS | 40 devices and 5 ports match, about 1 s |
+| Extraction | 228 fF of wiring capacitance, about 1 s |
+| ring_f (1.2 to 1.65 MHz) | 1.566 MHz at tt, 1.509 MHz at ss_cold, 1.247 MHz at ff_hot |
+| ring_f on the schematic | 1.605 MHz at tt, 1.555 MHz at ss_cold, 1.273 MHz at ff_hot |
+
+The planted fault `tests/faults/ring_missing_contact.patch` draws the middle stage without the poly
+contact of its timing gate. LVS finds that gate on a net of its own, apart from R2, and reports the fault
+as caught.
+
+The soft rail fdsm_softrail is drawn by the same script. R_D is a serpentine of 16 rppd segments of
+57.5 um between two substrate ties, with a shorted dummy at each end. The sink, cascode and bias diodes
+share one NMOS row above it, with the droop copy (six 0.3u/10u segments) in a row of its own. The four
+PMOS stacks on VBP sit in the VDD well, and their outputs and the row's nets run on Metal3 tracks to the
+right of them. The replica follower has its own well on VRAIL. The compensation capacitor at X is drawn
+from the constants `CX_W`, `CX_L` and `CX_NG` and is tied on all four sides, so a wider device with more
+fingers keeps every part of it within the latch-up distance of a tie. With 160u/20u in eight fingers the
+block is still DRC clean (14603 um^2). The rail capacitor (40 by 40 um) lies over the stacks and the
+row, with its top plate taken to the VRAIL track on TopMetal1.
+
+![fdsm_softrail layout](doc/plots/fdsm_softrail_layout.png)
+
+`signoff run signoff/fdsm_softrail.toml -j 2` judges the soft rail on its own and ends in `SIGNOFF PASS`
+in 9 s. Its row is the rail's height over its set point V_D from the operating point in
+`benches/softrail_alone.sp`, at 3 uA of control current and with a 7.4 uA sink for the ring's average
+draw (6.8 to 9.0 uA over the corners). The window of 300 to 485 mV is the schematic's 311 to 472 mV with
+about 10 mV to spare, since extraction moves the figure by less than 0.1 mV.
+
+| Check | Result |
+|---|---|
+| Area | 7821 um^2 (73.9 by 105.8 um) |
+| DRC (KLayout deck, one thread) | no violation, 12 s of CPU |
+| LVS | 33 devices and 5 ports match, about 1 s |
+| Extraction | 375 fF of wiring capacitance, about 1 s |
+| rail_over_setpoint (300 to 485 mV) | 395.2 mV at tt, 471.8 mV at ss_cold, 310.8 mV at ff_hot |
+| VRAIL (V_D) | 0.825 V (0.430 V) at tt, 0.952 V (0.480 V) at ss_cold, 0.692 V (0.381 V) at ff_hot |
+
+The serpentine's contact heads raise V_D and VRAIL by about 2 mV against the schematic.
+
+Note that the kit's Magic rules count the area of every MOS gate as poly wiring to the substrate
+(87 aF/um^2), on top of the gate capacitance that the device model already holds. This gives 84 of the
+109 fF of wiring on VGN in the ring (the copy of M2) and 70 of the 99 fF on X in the soft rail (the
+compensation capacitor), so these figures read high.
 
 ## Second circuit
 
