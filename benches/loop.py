@@ -33,14 +33,33 @@ def prepare(deck, header, netlist, vdd):
     return f"{lines[0]}\n.include {header}\n.include {netlist}\n.include {stdcells}\n.param vdd={vdd}\n{text}\n"
 
 
+def halves(netlist, folder):
+    """The transconductor's schematic halves, when the run's netlist has only the drawn block."""
+    if re.search(r"^\.subckt\s+fdsm_gm_follower\b", Path(netlist).read_text(), re.IGNORECASE | re.MULTILINE):
+        return ""
+    text = (ROOT / "cells" / "fdsm_gm.spice").read_text()
+    found = re.findall(r"^(\.subckt\s+(?:fdsm_gm_follower|fdsm_gm_shunt)\b.*?^\.ends\b.*?)$", text,
+                       re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if len(found) != 2:
+        raise spiceout.SpiceError("cells/fdsm_gm.spice lacks its follower and shunt halves")
+    path = folder / "gm_halves.spice"
+    path.write_text("\n".join(found) + "\n")
+    print("loop: the FVF loop is opened between the schematic halves of fdsm_gm, because the drawn block "
+          "cannot be opened; the rest of the deck is the run's netlist")
+    return f".include {path}\n"
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     failed = []
     for name, required in DECKS.items():
         path = folder / f"{name}.sp"
-        path.write_text(prepare(ROOT / "benches" / f"{name}.sp", os.environ["SIGNOFF_HEADER"],
-                                os.environ["SIGNOFF_NETLIST"], vdd))
+        deck = prepare(ROOT / "benches" / f"{name}.sp", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd)
+        if name == "loop_ac":
+            title, rest = deck.split("\n", 1)
+            deck = f"{title}\n{halves(os.environ['SIGNOFF_NETLIST'], folder)}{rest}"
+        path.write_text(deck)
         print(f"loop: running {name}", flush=True)
         run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
         log = run.stdout + run.stderr

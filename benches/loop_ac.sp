@@ -1,7 +1,6 @@
 * FVF loop gain and ring headroom
 
 .include ../cells/fdsm_gm.spice
-.include ../cells/fdsm_softrail.spice
 .include ../cells/fdsm_front.spice
 
 * Supply
@@ -66,37 +65,27 @@ Vnode_p node_p 0 0
 XSP sp_h 0 rail_h rail_h sg13_lv_pmos w=8u l=0.15u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 XTP node_p bpr_h sp_h rail_h sg13_lv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
-* Replica of the rail follower for its threshold (0.1 uA per square)
-Vsrc_t src_t 0 {vdd}
-Ivt gate_t 0 0.2125u
-XMT gate_t gate_t src_t src_t sg13_lv_pmos w=8.5u l=4u ng=1 ad=2.89p as=2.89p pd=17.68u ps=17.68u
-
 .control
 set num_threads=1
 option method=gear reltol=1e-4
 save v(vgn_f) v(vgn_drive) i(Vinj_f)
-+ v(vrail_f) v(xrail_f.xctl.vd) v(xfront_h.vrail) v(xfront_h.xring.vbn) v(xfront_h.xring.vbpr)
-+ i(Vnode_n) i(Vnode_p) v(src_t) v(gate_t) i(Vdd) v(high)
++ v(vrail_f) v(xfront_h.vrail) v(xfront_h.xring.vbn) v(xfront_h.xring.vbpr)
++ i(Vnode_n) i(Vnode_p) i(Vdd) v(high)
 
 * Find the operating points
 op
 let vrail_mid = v(vrail_f)
-let vd_mid = v(xrail_f.xctl.vd)
 let vrail_top = v(xfront_h.vrail)
 let vbn_top = v(xfront_h.xring.vbn)
 let vbpr_top = v(xfront_h.xring.vbpr)
 let supply_ua = -i(Vdd)*1e6
-let vtp = v(src_t) - v(gate_t)
 echo "vrail_mid_v = $&vrail_mid"
-echo "vd_mid_v = $&vd_mid"
 echo "vrail_top_v = $&vrail_top"
 echo "op_supply_ua = $&supply_ua"
 set vrail_mid = $&vrail_mid
-set vd_mid = $&vd_mid
 set vrail_top = $&vrail_top
 set vbn_top = $&vbn_top
 set vbpr_top = $&vbpr_top
-set vtp = $&vtp
 let vhigh = v(high)
 set vhigh = $&vhigh
 
@@ -255,10 +244,5 @@ if headroom_p_mv < $headroom_n_mv
 end
 echo "ring_headroom_mv = $&ring_headroom_mv"
 
-* Report the rail's margin over the timing threshold
-let vtp_mv = $vtp*1000
-echo "follower_vtp_mv = $&vtp_mv"
-let rail_overdrive_mv = ($vrail_mid - $vd_mid - $vtp)*1000
-echo "rail_overdrive_mv = $&rail_overdrive_mv"
 .endc
 .end

@@ -20,10 +20,9 @@ Xbuf5 d5 vdd vdd 0 sg13g2_buf_1
 Xgm vin ix vgn vbp vdd 0 fdsm_gm
 Xdac iref vbp ix d0 d0 d0 d0 d0 d5 vdd 0 fdsm_dac
 
-* Soft rail in its two halves, with the step injected at the pass gate
-Xctl vrail x vgn vbp vdd 0 fdsm_softrail_control
-Xpas vrail x vdd 0 fdsm_softrail_pass
-Istep 0 x pwl(0 0 {tstep} 0 {tstep + 10n} {istep})
+* Soft rail, with the step injected at the pass gate X
+Xrail vrail vgn vbp vdd 0 fdsm_softrail
+Istep 0 xrail.x pwl(0 0 {tstep} 0 {tstep + 10n} {istep})
 
 * Ring as the rail's load, through an ammeter
 Vring vrail ring_rail 0
@@ -33,10 +32,8 @@ Xring ring_rail vgn p n 0 fdsm_ring
 Xls p n rck vdd 0 fdsm_ls
 Xtoggle tq tqn rck tqn 0 vdd 0 sg13g2_dfrbp_1
 
-* Constant-current threshold of the follower (0.1 uA per square), on a supply of its own
+* Supply level for the pass device's drop
 Vbias vb 0 {vdd}
-Ivt vtp 0 0.2125u
-XMVT vtp vtp vb vb sg13_lv_pmos w=8.5u l=4u ng=1 ad=2.89p as=2.89p pd=17.68u ps=17.68u
 
 * Wire loads
 Cw1 vrail 0 12f
@@ -61,29 +58,7 @@ Cw9 rck 0 4f
 
 .control
 set num_threads=1
-save v(p) v(vrail) v(x) v(xctl.vd) v(vtp) v(vb) i(Vdd) i(Vring)
-
-* DC margins at both ends of the input span, with the ring at its trip points
-save @n.xctl.xmwa.nsg13_lv_nmos[vds] @n.xctl.xmwa.nsg13_lv_nmos[vdss]
-save @n.xctl.xmcas.nsg13_lv_nmos[vds] @n.xctl.xmcas.nsg13_lv_nmos[vdss]
-dc Vin 0.3 0.9 0.3
-let last = length(v(vrail)) - 1
-let droop_sat_margin_mv = 1e3*(@n.xctl.xmwa.nsg13_lv_nmos[vds][last] - @n.xctl.xmwa.nsg13_lv_nmos[vdss][last])
-let droop_sat_margin_bottom_mv = 1e3*(@n.xctl.xmwa.nsg13_lv_nmos[vds][0] - @n.xctl.xmwa.nsg13_lv_nmos[vdss][0])
-let cascode_sat_margin_mv = 1e3*(@n.xctl.xmcas.nsg13_lv_nmos[vds][0] - @n.xctl.xmcas.nsg13_lv_nmos[vdss][0])
-let cascode_sat_margin_top_mv = 1e3*(@n.xctl.xmcas.nsg13_lv_nmos[vds][last] - @n.xctl.xmcas.nsg13_lv_nmos[vdss][last])
-let pass_drop_top_v = v(vb)[last] - v(vrail)[last]
-let x_top_v = v(x)[last]
-let vd_top_v = v(xctl.vd)[last]
-let vd_bottom_v = v(xctl.vd)[0]
-echo "droop_sat_margin_mv = $&droop_sat_margin_mv"
-echo "droop_sat_margin_bottom_mv = $&droop_sat_margin_bottom_mv"
-echo "cascode_sat_margin_mv = $&cascode_sat_margin_mv"
-echo "cascode_sat_margin_top_mv = $&cascode_sat_margin_top_mv"
-echo "vd_top_v = $&vd_top_v"
-echo "vd_bottom_v = $&vd_bottom_v"
-echo "pass_drop_top_v = $&pass_drop_top_v"
-echo "x_top_v = $&x_top_v"
+save v(p) v(vrail) v(xrail.x) v(vb) i(Vdd) i(Vring)
 
 * Run the ring, settle, then step the current into X
 tran 5n 42u 0 10n
@@ -139,9 +114,7 @@ echo "period averages done"
 * Operating figures over the 6 us before the step
 let t0 = tstep - 6u
 meas tran vrail_v avg v(vrail) from=$&t0 to=$&tstep
-meas tran vd_v avg v(xctl.vd) from=$&t0 to=$&tstep
-meas tran x_v avg v(x) from=$&t0 to=$&tstep
-meas tran vtp_v avg v(vtp) from=$&t0 to=$&tstep
+meas tran x_v avg v(xrail.x) from=$&t0 to=$&tstep
 meas tran vb_v avg v(vb) from=$&t0 to=$&tstep
 meas tran idd_a avg i(Vdd) from=$&t0 to=$&tstep
 meas tran iring_a avg i(Vring) from=$&t0 to=$&tstep
@@ -149,14 +122,11 @@ meas tran tone when v(p)=0.35 rise=1 from=$&t0
 meas tran tfive when v(p)=0.35 rise=5 from=$&t0
 let ring_mhz = 4/(tfive - tone)/1e6
 let pass_drop_v = $&vb_v - vrail_v
-let rail_overdrive_mv = 1e3*(vrail_v - vd_v - ($&vb_v - vtp_v))
 let ring_ua = 1e6*iring_a
 let front_ua = -1e6*idd_a
 echo "vrail_v = $&vrail_v"
-echo "vd_v = $&vd_v"
 echo "x_v = $&x_v"
 echo "pass_drop_v = $&pass_drop_v"
-echo "rail_overdrive_mv = $&rail_overdrive_mv"
 echo "ring_mhz = $&ring_mhz"
 echo "ring_draw_ua = $&ring_ua"
 echo "front_supply_ua = $&front_ua"

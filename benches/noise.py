@@ -9,19 +9,22 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from fdsm import spiceout
 from fdsm.noise import contributions
 
-CODE = 32
+import front
+
 LEVEL = 0.6
 LEVEL_STEP = 0.1
 RAIL_STEP = 0.02
 SETTLE_US = 10
 PERIODS = 10
 TOP = 6
-COPIES = {"xdp": "ring XMDP copy", "xsp": "ring XMTP copies", "xcp": "ring XMCP copy",
-          "xsn": "ring XMTN copies", "xrl": "ring load copy"}
+COPIES = {"xu": "ring XMU copy of M2", "xdp": "ring XMDP diode", "xcn": "ring XMCN copy",
+          "xdn": "ring XMDN diode", "xsp": "ring XMTP copies", "xsn": "ring XMTN copies",
+          "xrl": "ring load copy"}
 
 # Shared front end at mid-scale, code 32 on the DAC pins
 FRONT = """.param vdd={vdd}
@@ -95,23 +98,35 @@ echo "case_iring {name} $&iring"
 echo "case_drift {name} $&drift"
 """
 
-NOISE = """Noise bench small-signal sum
+CHAIN = """Noise bench small-signal sum
 .include {header}
 .include {netlist}
 """ + FRONT + """
-* Ring stand-in on the rail: a starver copy as wide as the running ring's measured draw ({ring_ua:.3f} uA)
+* Ring stand-in on the rail: a starver copy as wide as the ring's draw beyond its bias chain (all {ring_ua:.3f} uA)
 XRL vrail vgn 0 0 sg13_lv_nmos w={load_w:.4f}u l=8u ng=1 ad={load_a:.4f}p as={load_a:.4f}p pd={load_p:.4f}u ps={load_p:.4f}u
+
+* Bench copy of the ring's bias chain: M2's eight segments, the PMOS diode, its PMOS copy and the NMOS diode
+XUA bpr vgn u1 0 sg13_lv_nmos w=12u l=10u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+XUB u1 vgn u2 0 sg13_lv_nmos w=12u l=10u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+XUC u2 vgn u3 0 sg13_lv_nmos w=12u l=10u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+XUD u3 vgn u4 0 sg13_lv_nmos w=12u l=10u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+XUE u4 vgn u5 0 sg13_lv_nmos w=12u l=10u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+XUF u5 vgn u6 0 sg13_lv_nmos w=12u l=10u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+XUG u6 vgn u7 0 sg13_lv_nmos w=12u l=10u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+XUH u7 vgn 0 0 sg13_lv_nmos w=12u l=10u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+Vchain vrail chain 0
+XDP bpr bpr chain vrail sg13_lv_pmos w=24u l=2u ng=3 ad=4.08p as=6.8p pd=26.72u ps=31.36u
+XCN bn bpr chain vrail sg13_lv_pmos w=24u l=2u ng=3 ad=4.08p as=6.8p pd=26.72u ps=31.36u
+XDN bn bn 0 0 sg13_lv_nmos w=1.8u l=8u ng=3 ad=0.306p as=0.51p pd=2.88u ps=4.8u
 
 * Bench copies of the three NMOS starvers, one per stage, so that their own noise averages as in the ring
 Vdrain3 sdrain3 0 0.35
 Vsense3 sdrain3 sn3 0
-XSN1 sn3 vgn 0 0 sg13_lv_nmos w=0.6u l=8u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XSN2 sn3 vgn 0 0 sg13_lv_nmos w=0.6u l=8u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XSN3 sn3 vgn 0 0 sg13_lv_nmos w=0.6u l=8u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XSN1 sn3 bn 0 0 sg13_lv_nmos w=0.6u l=8u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XSN2 sn3 bn 0 0 sg13_lv_nmos w=0.6u l=8u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XSN3 sn3 bn 0 0 sg13_lv_nmos w=0.6u l=8u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
-* Bench copy of the PMOS starve path: mirror, diode and three starvers
-XCP bpr vgn 0 0 sg13_lv_nmos w=0.6u l=8u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XDP bpr bpr vrail vrail sg13_lv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+* Bench copies of the three PMOS starvers
 Vpsense psource 0 0.35
 Vpsense2 pdrain psource 0
 XSP1 pdrain bpr vrail vrail sg13_lv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
@@ -136,7 +151,9 @@ Rrel rel 0 1e9
 * KLU breaks .noise
 .option sparse
 
-.control
+"""
+
+NOISE = CHAIN + """.control
 set num_threads=1
 option method=gear reltol=1e-4
 
@@ -183,6 +200,16 @@ echo "rel total $&onoise_total"
 .end
 """
 
+CHAIN_OP = CHAIN + """.control
+set num_threads=1
+option method=gear reltol=1e-4
+op
+echo "chain_ua $&i(Vchain)"
+.endc
+.end
+"""
+
+
 def run(folder, name, deck):
     """Run one deck in the run folder and return its log, failing on any ngspice error."""
     path = folder / f"{name}.sp"
@@ -199,10 +226,14 @@ def run(folder, name, deck):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+
+    # Trim first, so that the estimate is taken at the code that calibration picks
+    code = front.trim_code()
     common = dict(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], vdd=vdd,
                   level=LEVEL,
-                  bits="\n".join(f"Vd{bit} d{bit} 0 {vdd if CODE >> bit & 1 else 0}" for bit in range(6)))
-    print(f"noise: mid-scale {LEVEL} V behind 10 kOhm, code {CODE} (not the trimmed code)")
+                  bits="\n".join(f"Vd{bit} d{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(6)))
+    print(f"noise: mid-scale {LEVEL} V behind 10 kOhm, trimmed code {code}")
+    print(f"trim_code = {code}")
 
     # Measure the ring's slopes with short transients
     low, high = LEVEL - LEVEL_STEP / 2, LEVEL + LEVEL_STEP / 2
@@ -251,8 +282,21 @@ def main():
     # Size the ring stand-in from the running ring's draw
     ring_ua = abs(draw["free_low"] + draw["free_high"]) / 2 * 1e6
     starver_ua = abs(sense["free_low"] + sense["free_high"]) / 2 * 1e6
-    load_w = 0.6 * ring_ua / starver_ua
-    print(f"noise: the running ring draws {ring_ua:.3f} uA, {ring_ua / starver_ua:.2f} starver currents")
+    print(f"noise: the running ring draws {ring_ua:.3f} uA")
+
+    # Load the rail with what the ring draws beyond its bias chain, which the bench copies itself
+    sizes = dict(load_w=0.6, load_a=0.204, load_p=1.88)
+    chain_log = run(folder, "noise_chain", CHAIN_OP.format(ring_ua=ring_ua, weight_rail=rail_ratio, scale=1.0,
+                                                           **sizes, **common))
+    match = re.search(r"^chain_ua\s+(\S+)", chain_log, re.MULTILINE)
+    if not match:
+        raise spiceout.SpiceError("noise_chain printed no chain current")
+    chain_ua = abs(float(match[1])) * 1e6
+    switching_ua = ring_ua - chain_ua
+    if not switching_ua > 0:
+        raise spiceout.SpiceError(f"the ring draws {ring_ua:.3f} uA, less than its bias chain's {chain_ua:.3f} uA")
+    load_w = 0.6 * switching_ua / starver_ua
+    print(f"noise: bias chain {chain_ua:.3f} uA, switching draw {switching_ua:.3f} uA, {switching_ua / starver_ua:.2f} starver currents")
 
     # Run the weighted sum through .noise
     deck = NOISE.format(ring_ua=ring_ua, load_w=load_w, load_a=0.34 * load_w, load_p=2 * load_w + 0.68,

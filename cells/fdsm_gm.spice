@@ -3,8 +3,8 @@
 * Follower half of the FVF
 .subckt fdsm_gm_follower VIN IX VGN VBP VDD VSS
 
-* R_in 932 kOhm (3620 squares of rppd); with the 10 kOhm source, R I_c is about 2.8 V
-XR1 VIN IX VSS rppd w=0.5u l=1832u b=0
+* R_in 885 kOhm (3480 squares of rppd) centres the swing between ss_cold and ff_hot
+XR1 VIN IX VSS rppd w=0.5u l=1740u b=0
 
 * Follower M1, weak inversion at 0.25 uA, 100 um^2 because its gate noise lands on X
 XM1 VGN VB1 IX VSS sg13_lv_nmos w=10u l=10u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u

@@ -150,7 +150,7 @@ def draw_gm():
         "m2": ("nmos", {"model": "sg13_lv_nmos", "w": "12u", "l": "10u", "ng": "1"}),
         "m3": ("nmos", {"model": "sg13_lv_nmos", "w": "4u", "l": "10u", "ng": "1"}),
         "m56": ("pmos", {"model": "sg13_lv_pmos", "w": "3u", "l": "10u", "ng": "1"}),
-        "r_in": ("rppd", {"w": "0.5u", "l": "114.5u", "b": "0"}),
+        "r_in": ("rppd", {"w": "0.5u", "l": "108.75u", "b": "0"}),
         "r4": ("rppd", {"w": "0.5u", "l": "103.125u", "b": "0"}),
         "tap_long": ("ptap1", {"w": "120u", "l": "1u"}),
         "tap_row": ("ptap1", {"w": "85u", "l": "1u"}),
@@ -191,7 +191,7 @@ def draw_gm():
     # Resistor serpentines below, each between two substrate ties
     r4, r4_dummies = block.serpentine("r4", -7.0, -1.2, 103.125, 16, 1.5, links_right=False)
     block.device("tap_long", -10.0, -29.4)
-    r_in, r_in_dummies = block.serpentine("r_in", -7.0, -30.4, 114.5, 16, 1.5, links_right=True)
+    r_in, r_in_dummies = block.serpentine("r_in", -7.0, -30.4, 108.75, 16, 1.5, links_right=True)
     block.device("tap_long", -10.0, -58.6)
     block.rect("Metal1", 109.0, -58.5, 109.5, 0.9)
 
@@ -424,7 +424,7 @@ def draw_ring():
 
 
 # Compensation MOS capacitor at X, width and length in um and fingers, to match the schematic
-CX_W, CX_L, CX_NG = 40.0, 20.0, 1
+CX_W, CX_L, CX_NG = 160.0, 20.0, 8
 
 
 def draw_softrail():
