@@ -23,6 +23,9 @@ STRIP = 0.15
 GATE_START = 0.34
 ENDCAP = 0.18
 
+# Below 0.3 um the PCell draws 0.3 um pads for the contacts and its gate starts further in
+NARROW_GATE_START = 0.37
+
 VIAS = {
     "via_m1": ("via_stack", {"b_layer": "Metal1", "t_layer": "Metal2", "vn_columns": 1, "vn_rows": 2}),
     "via_m2": ("via_stack", {"b_layer": "Metal2", "t_layer": "Metal3", "vn_columns": 1, "vn_rows": 2}),
@@ -80,17 +83,20 @@ class Block:
     def label(self, text, layer, x, y):
         self.cell.add(gdstk.Label(text, (x, y), layer=LAYER[layer], texttype=LABEL))
 
-    def stack(self, key, x, y, count, width, length):
+    def stack(self, key, x, y, count, width, length, gate_start=GATE_START):
         """A series stack in one row, neighbours sharing a diffusion, with a poly bridge over the gates."""
-        pitch = length + 2 * GATE_START - SD_WIDTH
+        pitch = length + 2 * gate_start - SD_WIDTH
         for index in range(count):
             self.device(key, x + index * pitch, y)
-        top = y + width + ENDCAP
-        self.rect("GatPoly", x + GATE_START, top - 0.03, x + (count - 1) * pitch + GATE_START + length, top + 0.5)
+        top = y + max(width, (SD_WIDTH + width) / 2) + ENDCAP
+        self.rect("GatPoly", x + gate_start, top - 0.03, x + (count - 1) * pitch + gate_start + length, top + 0.5)
+        middle = y + max(width, SD_WIDTH) / 2
         return {
-            "first": (x + STRIP, y + width / 2),
-            "last": (x + count * pitch + STRIP, y + width / 2),
+            "first": (x + STRIP, middle),
+            "last": (x + count * pitch + STRIP, middle),
             "gate": (x + 1.0, top + 0.25),
+            "bridge": (top - 0.03, top + 0.5),
+            "pitch": pitch,
             "end": x + count * pitch + SD_WIDTH,
         }
 
@@ -433,7 +439,7 @@ def draw_softrail():
         "md": ("pmos", {"model": "sg13_lv_pmos", "w": "6u", "l": "10u", "ng": "1"}),
         "mx": ("pmos", {"model": "sg13_lv_pmos", "w": "3u", "l": "10u", "ng": "1"}),
         "mg": ("pmos", {"model": "sg13_lv_pmos", "w": "1.5u", "l": "10u", "ng": "1"}),
-        "mw": ("nmos", {"model": "sg13_lv_nmos", "w": "0.3u", "l": "10u", "ng": "1"}),
+        "mw": ("nmos", {"model": "sg13_lv_nmos", "w": "0.15u", "l": "10u", "ng": "1"}),
         "mf": ("pmos", {"model": "sg13_lv_pmos", "w": "8.5u", "l": "4u", "ng": "1"}),
         "mp": ("pmos", {"model": "sg13_lv_pmos", "w": "10u", "l": "0.5u", "ng": "1"}),
         "mcx": ("pmos", {"model": "sg13_lv_pmos", "w": f"{CX_W:g}u", "l": f"{CX_L:g}u", "ng": str(CX_NG)}),
@@ -508,15 +514,36 @@ def draw_softrail():
     block.to_track((10.0, 4.15), track["VCN"])
     block.to_track((36.03, 4.9), track["VRAIL"])
 
-    # Droop copy of the control current from VD
-    droop = block.stack("mw", 2.0, 5.5, 6, 0.3, 10.0)
-    block.gate_via(droop["gate"])
-    block.rect("Metal2", droop["gate"][0] - 0.35, droop["gate"][1] - 0.15, droop["gate"][0] + 0.35, droop["gate"][1] + 0.15)
-    block.rect("Metal1", droop["last"][0] - 0.08, 0.5, droop["last"][0] + 0.08, 5.5)
-    for index in range(1, 6):
-        x = droop["first"][0] + index * 10.38
-        block.rect("Metal1", x - 0.08, 5.2, x + 0.08, 5.8)
-    block.to_track((droop["first"][0], 5.65), track["VD"])
+    # Place the droop copy right of the follower, as two rows of six on a tie of their own
+    droop_x = 76.0
+    block.device("tap", droop_x - 2.0, 0.0)
+    block.rect("Metal1", 65.8, 0.3, droop_x - 1.8, 0.7)
+    lower = block.stack("mw", droop_x, 1.7, 6, 0.15, 10.0, gate_start=NARROW_GATE_START)
+    upper = block.stack("mw", droop_x, 3.5, 6, 0.15, 10.0, gate_start=NARROW_GATE_START)
+
+    # Give every inner diffusion enough Metal1 for its minimum area
+    for stack in (lower, upper):
+        x, y = stack["first"]
+        for index in range(1, 6):
+            block.rect("Metal1", x + index * stack["pitch"] - 0.08, y - 0.3, x + index * stack["pitch"] + 0.08, y + 0.3)
+
+    # Join the rows at the right end, ground the lower one and take the upper one to VD
+    x, y = lower["last"]
+    block.rect("Metal1", x - 0.08, y - 0.13, x + 0.08, upper["last"][1] + 0.13)
+    x, y = lower["first"]
+    block.rect("Metal1", x - 0.08, 0.5, x + 0.08, y + 0.13)
+    block.device("via_m1", *upper["first"])
+    block.wire("Metal2", [upper["first"], (track["VD"], upper["first"][1])])
+    block.device("via_m2", track["VD"], upper["first"][1])
+
+    # Tie both bridges together in poly past the left end, with the gate contact on the upper one
+    link = droop_x - 0.8
+    for stack in (lower, upper):
+        block.rect("GatPoly", link, stack["bridge"][0], droop_x + NARROW_GATE_START + 0.1, stack["bridge"][1])
+    block.rect("GatPoly", link, lower["bridge"][0], link + 0.3, upper["bridge"][1])
+    block.gate_via(upper["gate"])
+    x, y = upper["gate"]
+    block.rect("Metal2", x - 0.35, y - 0.15, x + 0.35, y + 0.15)
 
     # PMOS stacks from VDD on VBP, each ending on a track
     stacks = {}
@@ -586,7 +613,7 @@ def draw_softrail():
         block.wire("Metal3", [(track[name], low), (track[name], high)])
 
     # Label the ports
-    block.label("VGN", "Metal2", *droop["gate"])
+    block.label("VGN", "Metal2", *upper["gate"])
     block.label("VBP", "Metal3", 3.0, 18.0)
     block.label("VRAIL", "Metal3", track["VRAIL"], 20.0)
     block.label("VDD", "Metal1", 30.0, 8.5)

@@ -181,36 +181,38 @@ as caught.
 
 The soft rail fdsm_softrail is drawn by the same script. R_D is a serpentine of 16 rppd segments of
 57.5 um between two substrate ties, with a shorted dummy at each end. The sink, cascode and bias diodes
-share one NMOS row above it, with the droop copy (six 0.3u/10u segments) in a row of its own. The four
-PMOS stacks on VBP sit in the VDD well, and their outputs and the row's nets run on Metal3 tracks to the
-right of them. The replica follower has its own well on VRAIL. The compensation capacitor at X is drawn
-from the constants `CX_W`, `CX_L` and `CX_NG` and is tied on all four sides, so a wider device with more
-fingers keeps every part of it within the latch-up distance of a tie. With 160u/20u in eight fingers the
-block is still DRC clean (14603 um^2). The rail capacitor (40 by 40 um) lies over the stacks and the
-row, with its top plate taken to the VRAIL track on TopMetal1.
+share one NMOS row above it. The four PMOS stacks on VBP sit in the VDD well, and their outputs and the
+row's nets run on Metal3 tracks to the right of them. The replica follower has its own well on VRAIL. The
+droop copy (twelve 0.15u/10u segments) is placed right of the follower as two rows of six on a substrate
+tie of their own. The lower row starts at VSS, the upper row ends at VD, and the two are joined at the
+right end. Their gate bridges are tied in poly past the left end. The compensation capacitor at X
+(160u/20u in eight fingers) is drawn from the constants `CX_W`, `CX_L` and `CX_NG` and spans the whole
+width of the block. It is tied on all four sides, so every finger stays within the latch-up distance of
+a tie. The rail capacitor (40 by 40 um) lies over the stacks and the row, with its top plate taken to
+the VRAIL track on TopMetal1.
 
 ![fdsm_softrail layout](doc/plots/fdsm_softrail_layout.png)
 
 `signoff run signoff/fdsm_softrail.toml -j 2` judges the soft rail on its own and ends in `SIGNOFF PASS`
 in 9 s. Its row is the rail's height over its set point V_D from the operating point in
 `benches/softrail_alone.sp`, at 3 uA of control current and with a 7.4 uA sink for the ring's average
-draw (6.8 to 9.0 uA over the corners). The window of 300 to 485 mV is the schematic's 311 to 472 mV with
+draw (6.8 to 9.0 uA over the corners). The window of 300 to 485 mV is the schematic's 310 to 472 mV with
 about 10 mV to spare, since extraction moves the figure by less than 0.1 mV.
 
 | Check | Result |
 |---|---|
-| Area | 7821 um^2 (73.9 by 105.8 um) |
-| DRC (KLayout deck, one thread) | no violation, 12 s of CPU |
-| LVS | 33 devices and 5 ports match, about 1 s |
-| Extraction | 375 fF of wiring capacitance, about 1 s |
-| rail_over_setpoint (300 to 485 mV) | 395.2 mV at tt, 471.8 mV at ss_cold, 310.8 mV at ff_hot |
-| VRAIL (V_D) | 0.825 V (0.430 V) at tt, 0.952 V (0.480 V) at ss_cold, 0.692 V (0.381 V) at ff_hot |
+| Area | 14603 um^2 (170.1 by 85.8 um) |
+| DRC (KLayout deck, one thread) | no violation, 9 s |
+| LVS | 39 devices and 5 ports match, about 1 s |
+| Extraction | 633 fF of wiring capacitance, about 1 s |
+| rail_over_setpoint (300 to 485 mV) | 394.8 mV at tt, 471.6 mV at ss_cold, 310.1 mV at ff_hot |
+| VRAIL (V_D) | 0.852 V (0.457 V) at tt, 0.975 V (0.503 V) at ss_cold, 0.720 V (0.410 V) at ff_hot |
 
 The serpentine's contact heads raise V_D and VRAIL by about 2 mV against the schematic.
 
 Note that the kit's Magic rules count the area of every MOS gate as poly wiring to the substrate
 (87 aF/um^2), on top of the gate capacitance that the device model already holds. This gives 84 of the
-109 fF of wiring on VGN in the ring (the copy of M2) and 70 of the 99 fF on X in the soft rail (the
+109 fF of wiring on VGN in the ring (the copy of M2) and 278 of the 353 fF on X in the soft rail (the
 compensation capacitor), so these figures read high.
 
 ## Second circuit
