@@ -34,23 +34,23 @@ XMSN0 SN0 R0 VSS VSS sg13_lv_nmos w=4u l=0.15u ng=1 ad=1.36p as=1.36p pd=8.68u p
 * their channel charge (a few fC) must stay far below the node charge (0.3 pC).
 XMTP0 R1 VBPR SP0 VRAIL sg13_lv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 XMTN0 R1 VBN SN0 VSS sg13_lv_nmos w=0.6u l=8u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-* Timing gate, 24 um^2 centres code 63 between 1.5 and 2 clocks at ss_cold and ff_hot,
+* Timing gate, 23.6 um^2 centres code 63 between 1.5 and 2 clocks at ss_cold and ff_hot,
 * with each starver at a third of M2's current
-XMC0 VRAIL R1 VRAIL VRAIL sg13_lv_pmos w=6.1u l=4u ng=1 ad=2.074p as=2.074p pd=12.88u ps=12.88u
+XMC0 VRAIL R1 VRAIL VRAIL sg13_lv_pmos w=5.9u l=4u ng=1 ad=2.006p as=2.006p pd=12.48u ps=12.48u
 
 * Stage 1, R1 to R2
 XMSP1 SP1 R1 VRAIL VRAIL sg13_lv_pmos w=8u l=0.15u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 XMSN1 SN1 R1 VSS VSS sg13_lv_nmos w=4u l=0.15u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMTP1 R2 VBPR SP1 VRAIL sg13_lv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 XMTN1 R2 VBN SN1 VSS sg13_lv_nmos w=0.6u l=8u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMC1 VRAIL R2 VRAIL VRAIL sg13_lv_pmos w=6.1u l=4u ng=1 ad=2.074p as=2.074p pd=12.88u ps=12.88u
+XMC1 VRAIL R2 VRAIL VRAIL sg13_lv_pmos w=5.9u l=4u ng=1 ad=2.006p as=2.006p pd=12.48u ps=12.48u
 
 * Stage 2, R2 to R0
 XMSP2 SP2 R2 VRAIL VRAIL sg13_lv_pmos w=8u l=0.15u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 XMSN2 SN2 R2 VSS VSS sg13_lv_nmos w=4u l=0.15u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMTP2 R0 VBPR SP2 VRAIL sg13_lv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 XMTN2 R0 VBN SN2 VSS sg13_lv_nmos w=0.6u l=8u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMC2 VRAIL R0 VRAIL VRAIL sg13_lv_pmos w=6.1u l=4u ng=1 ad=2.074p as=2.074p pd=12.88u ps=12.88u
+XMC2 VRAIL R0 VRAIL VRAIL sg13_lv_pmos w=5.9u l=4u ng=1 ad=2.006p as=2.006p pd=12.48u ps=12.48u
 
 * Output taps from R0
 * L of 0.5 um limits the crowbar current while the slow node ramps through both thresholds

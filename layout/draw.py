@@ -253,7 +253,7 @@ def draw_gm():
 
 
 # Timing gate width in um, the value that a timing trim changes. Up to 8 um fits under the VBPR track.
-TIMING_GATE_W = 6.1
+TIMING_GATE_W = 5.9
 
 
 def draw_stage(ring):

@@ -184,6 +184,49 @@ of one core per corner, so CI runs for about an hour.
 ss_cold and at 1.08 V (trouble at IREF or inside the M2 stack). The frequency and start-up benches keep
 1e-4. The whole-circuit deck needs 1e-3 to stay within its run time, and at ss_cold it stops soon after reset release (65 us in the last run).
 
+## Corners on the first circuit
+
+The first circuit's ring, rail and DAC were repaired in place after the second circuit failed to convert.
+Figures here are from single `signoff sim` runs of the named bench on the schematic, at the nominal seed.
+
+**Ring copy paired unlike devices.** The NMOS starvers took VGN directly and a 0.6u/8u copy fed the PMOS
+diode, so the copy moved to 0.82 and 1.15 of its tt value at ss_cold and ff_hot and code 0 ran 0.90 to 1.52
+clocks over the corners. Eight of M2's own 12u/10u segments now feed a PMOS diode of three PMOS starvers,
+whose copy (three more) feeds an NMOS diode of three NMOS starvers, so every step of the copy pairs equal
+devices. With 6.1u timing gates the fold gave 1.266/1.778, 1.171/1.602 and 1.307/1.840 clocks at tt,
+ss_cold and ff_hot (`fold`), a code 0 spread of 1.116 against 1.68 before. The copy and its second diode
+draw about 6 uA more from the rail.
+
+**Copy headroom at ff_hot.** The same arrangement was tried earlier and reverted (see Ring). It still has the
+fault: at ff_hot, code 63 and 0.9 V the copy's drain (VBPR) sits at 0.343 V against VX at 0.395 V, M2 itself
+is 58 mV short of saturation, and the copy carries 0.974 of M2's current (scratch operating point). The
+droop, which lowers VRAIL and VBPR as the current rises, makes it worse, so the droop was cut instead of the
+copy (next entry). M2's margin at ff_hot is the open row `fdsm_gm:spec:m2_margin`.
+
+**Droop bent the curve down at the corners.** With the droop copy at 1, 0.5 and 0.25 of its first size, the
+bow of f over 0.3 to 0.9 V (f(0.3) + f(0.9) - 2 f(0.6), share of the swing) was -0.66, -0.47 and -0.31% at
+ff_hot (code 22), -0.95, -0.79 and -0.78% at ss_cold (codes 46 to 48), and +0.04 and -0.12% at tt (code 28,
+1 and 0.5 only), from a scratch five-level copy of the linearity bench. More droop helps only at tt, so the
+droop copy is now twelve 0.15u/10u devices in series, a quarter of its first W/L. `linearity` then gave
+0.103% at tt (code 38) and 0.234% at ff_hot (code 33), on the circuit before the unit-cell DAC.
+
+**Swing off centre.** With the copy fixed, calibration takes more control current at ss_cold, and the swing
+measured 0.248 clock at ss_cold (code 48) against 0.366 at ff_hot (code 33), outside the 0.25 minimum. R_in
+was cut from 1832 to 1740 um of rppd to centre it.
+
+**Rail margin with the running ring.** The .ac figure came from a ring parked at its trip points. A 40 nA
+step into X with the ring running (`loop_rail`) overshot by 27% with 6 pF at X, which the second-order
+relation turns into 41.6 degrees at tt. With the MOS capacitor at X grown to 160u/20u (about 24 pF) the bench
+gives 66.7, 72.8 and 67.3 degrees at tt, ss_cold and ff_hot, with a crossover near 190 to 220 kHz from the
+rise time. That is above a tenth of the ring frequency, which the plan aimed for, but the margin is taken
+with the ring running, so the figure holds.
+
+**FVF loop cannot be opened in a drawn block.** The loop bench opened the FVF between the transconductor's
+follower and shunt halves. The extracted netlist holds only the whole block, so the bench now takes the two
+halves from the schematic when the run's netlist lacks them, and says so. A closed-loop estimate (IX current
+to VGN taken as a second-order low-pass) read 89 degrees where the opened loop gives 80, because that
+response is dominated by one pole, so it was not used.
+
 ## Second circuit (steered ring, unit copies, regulated soft rail)
 
 The second circuit answers findings DR-17 to DR-32 and is kept in the history as the commit "Steered-starver
