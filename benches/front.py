@@ -13,10 +13,15 @@ from fdsm import spiceout
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # Trim decisions need only a few tenths of a percent, input levels need tens of ppm.
-TRIM = {"reltol": "1e-3", "first_us": 6.0, "settle_us": 0.0, "periods": 8}
-LEVELS = {"reltol": "1e-4", "first_us": 8.0, "settle_us": 5.0, "periods": 10}
-# longest ring period the windows allow for, at code 0 and the lowest input
-PERIOD_US = 1.1
+# Both take loose Newton tolerances and keep the truncation error tight (trtol=1). At code 0, ss_cold, the
+# ring period was 0.854275 us against 0.854191 us with reltol=1e-4 and the default trtol (0.010%).
+# The default abstol of 1 pA stopped the trim deck at ss_cold with "timestep too small" at IREF during a
+# ring edge, and 10 pA lets Newton converge there.
+OPTIONS = "klu method=gear reltol=1e-3 trtol=1 abstol=1e-11 vntol=1e-5 chgtol=1e-16"
+TRIM = {"options": OPTIONS, "first_us": 5.0, "settle_us": 0.0, "periods": 4}
+LEVELS = {"options": OPTIONS, "first_us": 5.0, "settle_us": 4.0, "periods": 6}
+# longest ring period the windows allow for is PERIOD_US * periods / (periods + 1)
+PERIOD_US = 1.0
 # largest difference between the two halves of a window that counts as settled
 SETTLED = 1e-3
 
@@ -44,7 +49,7 @@ Cw_iref iref 0 10f
 
 .control
 set num_threads=1
-option method=gear reltol={reltol} chgtol=1e-16
+option {options}
 tran 20n {stop}u
 {measures}
 .endc
@@ -84,7 +89,7 @@ def frequencies(code, levels, name, settings=LEVELS):
     deck = DECK.format(
         header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
         stdcells=os.path.expandvars(STDCELLS), vdd=vdd, bits=bits, steps=" ".join(steps),
-        reltol=settings["reltol"], stop=f"{time + 0.5:.3f}", measures="\n".join(measures))
+        options=settings["options"], stop=f"{time + 0.5:.3f}", measures="\n".join(measures))
     path = folder / f"{name}.sp"
     path.write_text(deck)
     print(f"front: simulating code {code} at {len(levels)} input level(s) ({name})", flush=True)

@@ -49,8 +49,8 @@ Cw5 n 0 3f
 .control
 set num_threads=1
 save v(p) v(vrail) v(xrail.xctl.vd) v(vtp) v(vb) i(vdd)
-save v(xring.r1) v(xring.sp0) v(xring.sn0) v(xring.vbpr)
-save @n.xring.xmtp0.nsg13_lv_pmos[vdss] @n.xring.xmtn0.nsg13_lv_nmos[vdss] @n.xring.xmcp.nsg13_lv_nmos[vdss]
+save v(xring.r1) v(xring.sp0) v(xring.sn0) v(xring.vbpr) v(xring.mu_1)
+save @n.xring.xmtp0.nsg13_lv_pmos[vdss] @n.xring.xmtn0.nsg13_lv_nmos[vdss] @n.xring.xmua.nsg13_lv_nmos[vdss]
 
 let inom = 3u
 let fclk = 1meg
@@ -139,11 +139,12 @@ while k < nlev
     meas tran swn find v(xring.sn0) when v(xring.r1)=0.35 fall=12
     meas tran dsn find @n.xring.xmtn0.nsg13_lv_nmos[vdss] when v(xring.r1)=0.35 fall=12
     meas tran vbpr avg v(xring.vbpr) from=ta to=tb
-    meas tran dcp avg @n.xring.xmcp.nsg13_lv_nmos[vdss] from=ta to=tb
+    meas tran dcp avg @n.xring.xmua.nsg13_lv_nmos[vdss] from=ta to=tb
     let head_p = swp - dsp
     let head_n = vr - swn - dsn
     let ring_headroom_mv = 1e3*min(head_p, head_n)
-    let bias_headroom_mv = 1e3*(vbpr - dcp)
+    meas tran vmu avg v(xring.mu_1) from=ta to=tb
+    let bias_headroom_mv = 1e3*(vbpr - vmu - dcp)
   end
   let k = k + 1
 end
