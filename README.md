@@ -107,6 +107,7 @@ match the CI run above.
 | gm_margin (fdsm_gm.toml, eight DC sweeps) | 5 s |
 | ring_alone (fdsm_ring.toml, one 24 us transient of the extracted ring) | 21 s |
 | power (40 us) | 206 s |
+| dac_dc (64 operating points and seven IX sweeps) | 13 to 18 s |
 
 These times were taken with other runs sharing the machine, in the run before the frequency decks gained
 their initial condition and settle check. The latest whole CI run (`.ci/run` on a fresh clone, 8 cores)
