@@ -38,7 +38,7 @@ pytest: deps $(COSIM)
 	$(PYTHON) -m pytest -v tests
 
 # Draw the analog blocks from the kit's PCells
-GDS := build/gds/fdsm_gm.gds build/gds/fdsm_ring.gds
+GDS := build/gds/fdsm_gm.gds build/gds/fdsm_ring.gds build/gds/fdsm_dac.gds
 layout: $(GDS)
 
 build/gds/%.gds: layout/draw.py $(VENV)/ready

@@ -422,7 +422,235 @@ def draw_ring():
     ring.write()
 
 
-BLOCKS = {"fdsm_gm": draw_gm, "fdsm_ring": draw_ring}
+# DAC unit pitches in x, narrow (dogbone) and 12 um PMOS sharing their end diffusions
+UNIT_PITCH = 10.44
+WIDE_PITCH = 10.38
+ROW_PITCH = 0.7
+
+
+def dac_bits():
+    """Bit of each unit row, by its distance from the reference row (1 to 32), mirrored below from 2."""
+    bits = {1: 0}
+    for distance in range(2, 33):
+        step = distance - 1
+        bits[distance] = 5 - ((step & -step).bit_length() - 1)
+    return bits
+
+
+def draw_dac():
+    dac = Block("fdsm_dac", {
+        "unit": ("pmos", {"model": "sg13_lv_pmos", "w": "0.16u", "l": "10u", "ng": "1"}),
+        "wide": ("pmos", {"model": "sg13_lv_pmos", "w": "12u", "l": "10u", "ng": "1"}),
+        **{f"steer{bit}": ("nmos", {"model": "sg13_lv_nmos", "w": f"{2 ** bit}u", "l": "0.13u", "ng": f"{2 ** bit}"})
+           for bit in range(6)},
+        **{f"dump{bit}": ("pmos", {"model": "sg13_lv_pmos", "w": f"{0.3 * 2 ** bit:.1f}u", "l": "0.13u", "ng": f"{2 ** bit}"})
+           for bit in range(6)},
+        "r1": ("rppd", {"w": "0.5u", "l": "0.5u", "b": "0"}),
+        "well_tap": ("ntap1", {"w": "138u", "l": "1u"}),
+        "tap": ("ptap1", {"w": "20u", "l": "1u"}),
+        "v1": ("via_stack", {"b_layer": "Metal1", "t_layer": "Metal2", "vn_columns": 1, "vn_rows": 1}),
+        "v2": ("via_stack", {"b_layer": "Metal2", "t_layer": "Metal3", "vn_columns": 1, "vn_rows": 1}),
+        "pc": ("via_stack", {"b_layer": "GatPoly", "t_layer": "Metal1", "vn_columns": 1, "vn_rows": 1}),
+    })
+    print("draw: fdsm_dac: placing")
+
+    # Narrow the unit's channel to 0.155 um. The PCell leaves out the contacts of a finger that is no
+    # multiple of 10 nm, so it is drawn at 0.16 um and its channel is trimmed by one 5 nm grid step.
+    unit = dac.devices["unit"]
+    for polygon in unit.polygons:
+        (x1, y1), (x2, y2) = polygon.bounding_box()
+        if polygon.layer == 1 and abs(y1 - 0.07) < 1e-6 and abs(y2 - 0.23) < 1e-6:
+            unit.remove(polygon)
+            unit.add(gdstk.rectangle((x1, y1), (x2, 0.225), layer=1))
+
+    def via(point, top="Metal2"):
+        dac.device("v1", *point)
+        if top == "Metal3":
+            dac.device("v2", *point)
+            patch("Metal2", point)
+
+    # Pad a lone via out to the layer's minimum area
+    def patch(layer, point, height=0.6):
+        x, y = point
+        dac.rect(layer, x - 0.145, y - height / 2, x + 0.145, y + height / 2)
+
+    pads = [UNIT_PITCH * k for k in range(11)]
+    wide_pads = [5.46 + WIDE_PITCH * k for k in range(9)]
+    left_rail, right_rail = -10.88, pads[10] + 0.07
+    centre = 6.0
+
+    def unit_row(y, dummy=False):
+        """Nine units in series from pad 0 to VDD at pad 9, with a shorted dummy at either end."""
+        dac.device("unit", -10.95, y)
+        for k in range(10):
+            dac.device("unit", pads[k], y)
+        if dummy:
+            dac.rect("Metal1", left_rail, y + 0.05, right_rail + 0.16, y + 0.25)
+            return
+        dac.rect("Metal1", left_rail, y + 0.05, -0.28, y + 0.25)
+        dac.rect("Metal1", pads[9] + 0.07, y + 0.05, right_rail + 0.16, y + 0.25)
+
+    def wide_row(y, gate_side):
+        """Eight 12 um units from pad 0 to VDD at pad 8, a shorted dummy either side with its gate contact on gate_side."""
+        for k in range(8):
+            dac.device("wide", wide_pads[k], y)
+        for x in (wide_pads[0] - 10.89, wide_pads[8]):
+            dac.device("wide", x, y)
+            edge = (y + 12.0, y + 12.65) if gate_side > 0 else (y - 0.65, y)
+            dac.rect("GatPoly", x + 0.34, edge[0], x + 10.34, edge[1])
+            contact_y = y + 12.45 if gate_side > 0 else y - 0.45
+            outer = x + 0.15 if x < 0 else x + 10.53
+            contact_x = x + 0.84 if x < 0 else x + 9.84
+            dac.device("pc", contact_x, contact_y)
+            dac.rect("Metal1", min(outer, contact_x) - 0.08, contact_y - 0.08, max(outer, contact_x) + 0.08, contact_y + 0.08)
+            dac.rect("Metal1", outer - 0.08, min(y + 6, contact_y), outer + 0.08, max(y + 6, contact_y))
+        dac.rect("Metal1", left_rail, y + 5.9, wide_pads[0] - 0.28, y + 6.1)
+        dac.rect("Metal1", wide_pads[8] + 0.07, y + 5.9, right_rail + 0.16, y + 6.1)
+
+    # Reference diode in the middle, its gates joined by a poly bar above it
+    wide_row(0.0, 1)
+    dac.rect("GatPoly", wide_pads[0] - 0.2, 12.15, wide_pads[7] + 10.34, 12.55)
+    iref = (wide_pads[0] + 1.2, 12.35)
+    dac.device("pc", *iref)
+    dac.rect("Metal1", wide_pads[0] + 0.07, 11.5, wide_pads[0] + 0.23, iref[1] + 0.08)
+    dac.rect("Metal1", wide_pads[0] + 0.07, iref[1] - 0.08, iref[0], iref[1] + 0.08)
+    via(iref, "Metal3")
+
+    # I0 in two rows either side, joined pad by pad on Metal2
+    i0_top, i0_bottom = 39.6, 2 * centre - 39.6 - 12.0
+    wide_row(i0_top, 1)
+    wide_row(i0_bottom, -1)
+    for k in range(8):
+        x = wide_pads[k] + 0.15
+        via((x, i0_top + 6.0))
+        via((x, i0_bottom + 6.0))
+        dac.wire("Metal2", [(x, i0_bottom + 6.0), (x, i0_top + 6.0)], width=0.2)
+
+    # Unit rows above and below, each bit mirrored about the reference
+    bits = dac_bits()
+    rows = {bit: [] for bit in range(6)}
+    for distance, bit in bits.items():
+        upper = 16.5 + ROW_PITCH * (distance - 1)
+        rows[bit].append(upper)
+        if distance > 1:
+            rows[bit].append(2 * centre - upper - 0.3)
+    groups = ((16.5, 16.5 + ROW_PITCH * 31), (2 * centre - 16.5 - ROW_PITCH * 31 - 0.3, 2 * centre - 16.5 - ROW_PITCH - 0.3))
+    for bit, ys in rows.items():
+        for y in ys:
+            unit_row(y)
+            for k in range(9):
+                track = pads[k] + 1.0 + 0.6 * bit
+                dac.rect("Metal1", pads[k] + 0.07, y + 0.05, track, y + 0.25)
+                via((track, y + 0.15))
+        for k in range(9):
+            track = pads[k] + 1.0 + 0.6 * bit
+            if len(ys) > 1:
+                dac.rect("Metal2", track - 0.1, min(ys) + 0.15, track + 0.1, max(ys) + 0.15)
+            else:
+                patch("Metal2", (track, ys[0] + 0.15))
+
+    # Gate columns of each group, with a VBP bar on the far side and dummy gates tied at the near side
+    vbp_bars = []
+    for (low, high), outer in zip(groups, (1, -1)):
+        for k in range(9):
+            dac.rect("GatPoly", pads[k] + 0.37, low - 0.11, pads[k] + 10.37, high + 0.41)
+        if outer > 0:
+            bar, near, i0_edge = (high + 0.4, high + 0.8), low - 0.6, i0_top
+        else:
+            bar, near, i0_edge = (low - 0.5, low - 0.1), high + 0.9, i0_bottom + 12.0
+        dac.rect("GatPoly", pads[0] + 0.37, bar[0], pads[8] + 10.37, bar[1])
+        for k in range(8):
+            dac.rect("GatPoly", wide_pads[k] + 0.34, min(bar[0], i0_edge), wide_pads[k] + 10.34, max(bar[1], i0_edge))
+        vbp_bars.append((8.5, (bar[0] + bar[1]) / 2))
+        for x1, contact_x, rail in ((-10.58, -10.0, left_rail), (pads[9] + 0.37, pads[10] - 1.0, right_rail)):
+            dac.rect("GatPoly", x1, min(low - 0.11, near), x1 + 10.0, max(high + 0.41, near))
+            contact_y = near + 0.15 if outer > 0 else near - 0.15
+            dac.device("pc", contact_x, contact_y)
+            dac.rect("Metal1", min(rail, contact_x) - 0.08, contact_y - 0.08, max(rail, contact_x) + 0.16, contact_y + 0.08)
+    for point in vbp_bars:
+        dac.device("pc", *point)
+        via(point)
+        patch("Metal1", point, 0.4)
+    dac.wire("Metal2", vbp_bars, width=0.2)
+
+    # Dummy rows top and bottom, gates joined by a bar and tied to VDD
+    top_dummy, bottom_dummy = 54.5, 2 * centre - 54.5 - 0.3
+    for y, bar in ((top_dummy, (top_dummy + 0.38, top_dummy + 0.8)), (bottom_dummy, (bottom_dummy - 0.5, bottom_dummy - 0.08))):
+        unit_row(y, dummy=True)
+        dac.rect("GatPoly", -10.58, bar[0], pads[9] + 10.37, bar[1])
+        contact = (pads[9] + 5.0, (bar[0] + bar[1]) / 2)
+        dac.device("pc", *contact)
+        dac.rect("Metal1", contact[0] - 0.13, min(y + 0.05, contact[1]), contact[0] + 0.13, max(y + 0.25, contact[1]))
+
+    # Well ties, each 20 um or less from every PMOS
+    tap_left = -33.0
+    for y in (52.7, 2 * centre - 53.7, 13.3, 2 * centre - 14.3):
+        dac.device("well_tap", tap_left, y)
+    for x in (left_rail, right_rail):
+        dac.rect("Metal1", x, 2 * centre - 53.7, x + 0.16, 53.7)
+    dac.rect("NWell", -33.8, bottom_dummy - 1.0, pads[10] + 1.0, top_dummy + 1.0)
+
+    # Steering and dump switches at the left, one row for each bit
+    steer_x, dump_x, ix_x, vss_x = -56.0, -32.0, -57.5, -13.0
+    lines = {bit: 1.0 + 2.5 * (bit - 1) for bit in range(1, 6)}
+    lines[0] = rows[0][0] + 0.15
+    for bit, line in lines.items():
+        y, count = line + 0.5, 2 ** bit
+        gate_y = y + 1.33
+        for key, x, width, odd_x in (("steer", steer_x, 1.0, ix_x), ("dump", dump_x, 0.3, vss_x)):
+            dac.device(f"{key}{bit}", x, y)
+            strips = [x + 0.51 * index + 0.15 for index in range(count + 1)]
+            for strip in strips[::2]:
+                dac.rect("Metal1", strip - 0.08, y - 0.6, strip + 0.08, y)
+            for strip in strips[1::2]:
+                via((strip, y + width / 2))
+                patch("Metal1", (strip, y + width / 2), 0.4)
+            dac.rect("Metal2", min(odd_x, strips[1]), y + width / 2 - 0.1, max(odd_x, strips[1::2][-1]), y + width / 2 + 0.1)
+            dac.rect("GatPoly", x - 0.65, min(y + width + 0.15, y + 1.15), strips[-1] - 0.19, y + 1.5)
+            dac.device("pc", x - 0.5, gate_y)
+        dac.rect("Metal1", steer_x - 0.63, gate_y - 0.08, dump_x - 0.37, gate_y + 0.08)
+        dac.label(f"D{bit}", "Metal1", dump_x - 3.0, gate_y)
+        dac.rect("Metal1", steer_x, y - 0.6, dump_x + 0.51 * count + 0.3, y - 0.4)
+
+        # Bring the bit's output from its pad 0 track on Metal3
+        via((-35.0, line), "Metal3")
+        dac.wire("Metal3", [(-35.0, line), (pads[0] + 1.0 + 0.6 * bit, line)], width=0.2)
+        dac.device("v2", pads[0] + 1.0 + 0.6 * bit, line)
+
+    # IX, VSS, IREF and VBP on Metal3 to the left
+    dac.wire("Metal2", [(ix_x, -3.0), (ix_x, lines[0] + 0.5 + 0.5)], width=0.2)
+    dac.wire("Metal3", [(ix_x, -3.0), (wide_pads[0] + 0.15, -3.0)], width=0.2)
+    for x in (ix_x, wide_pads[0] + 0.15):
+        dac.device("v2", x, -3.0)
+    dac.device("tap", -58.0, -1.8)
+    via((-45.0, -1.3), "Metal3")
+    dac.wire("Metal3", [(-45.0, -1.3), (vss_x, -1.3)], width=0.2)
+    dac.device("v2", vss_x, -1.3)
+    dac.wire("Metal2", [(vss_x, -1.3), (vss_x, lines[0] + 0.65)], width=0.2)
+
+    # Tie VBP to IREF through R1, a kit resistor in the substrate
+    dac.device("r1", -61.0, 5.0)
+    dac.device("v1", -60.75, 5.78)
+    dac.device("v1", -60.75, 4.72)
+    dac.wire("Metal2", [(-60.75, 5.78), (-60.75, iref[1])], width=0.2)
+    dac.device("v2", -60.75, iref[1])
+    dac.wire("Metal3", [(-60.75, iref[1]), iref], width=0.2)
+    dac.wire("Metal2", [(-60.75, 4.72), (-60.75, -8.0)], width=0.2)
+    dac.device("v2", -60.75, -8.0)
+    dac.wire("Metal3", [(-60.75, -8.0), (8.5, -8.0)], width=0.2)
+    dac.device("v2", 8.5, -8.0)
+
+    # Label the ports
+    dac.label("IREF", "Metal1", *iref)
+    dac.label("VBP", "Metal1", *vbp_bars[0])
+    dac.label("IX", "Metal2", ix_x, 0.0)
+    dac.label("VSS", "Metal2", vss_x, 0.0)
+    dac.label("VDD", "Metal1", left_rail + 0.08, 20.0)
+
+    dac.write()
+
+
+BLOCKS = {"fdsm_gm": draw_gm, "fdsm_ring": draw_ring, "fdsm_dac": draw_dac}
 
 if __name__ == "__main__":
     os.makedirs(OUT, exist_ok=True)
