@@ -12,16 +12,17 @@ from fdsm import spiceout
 
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
-# Trim decisions need only a few tenths of a percent, input levels need tens of ppm.
-# Both take loose Newton tolerances and keep the truncation error tight (trtol=1). At code 0, ss_cold, the
-# ring period was 0.854275 us against 0.854191 us with reltol=1e-4 and the default trtol (0.010%).
-# The default abstol of 1 pA stopped the trim deck at ss_cold with "timestep too small" at IREF during a
-# ring edge, and 10 pA lets Newton converge there.
-OPTIONS = "klu method=gear reltol=1e-3 trtol=1 abstol=1e-11 vntol=1e-5 chgtol=1e-16"
-TRIM = {"options": OPTIONS, "first_us": 5.0, "settle_us": 0.0, "periods": 4}
-LEVELS = {"options": OPTIONS, "first_us": 5.0, "settle_us": 4.0, "periods": 6}
+# Trim decisions need only a few tenths of a percent, so the trim deck takes loose Newton tolerances and
+# keeps the truncation error tight (trtol=1). At code 0, ss_cold, its ring period was 0.854275 us against
+# 0.854191 us with the level settings (0.010%). The default abstol of 1 pA stopped it at ss_cold with
+# "timestep too small" at IREF during a ring edge, and 10 pA lets Newton converge there.
+# Input levels need tens of ppm, and the loose settings moved single periods by about 1e-4, so the levels
+# keep reltol=1e-4.
+TRIM = {"options": "klu method=gear reltol=1e-3 trtol=1 abstol=1e-11 vntol=1e-5 chgtol=1e-16",
+        "first_us": 5.0, "settle_us": 0.0, "periods": 4}
+LEVELS = {"options": "method=gear reltol=1e-4 chgtol=1e-16", "first_us": 5.0, "settle_us": 4.0, "periods": 4}
 # longest ring period the windows allow for is PERIOD_US * periods / (periods + 1)
-PERIOD_US = 1.0
+PERIOD_US = 1.05
 # largest difference between the two halves of a window that counts as settled
 SETTLED = 1e-3
 

@@ -7,7 +7,7 @@ show. A second reading of the revised plan added rows R2-1 to R2-3, and the read
 added DR-17 to DR-32. Each row gives the failing case, its severity, the fix (or the reason for none) and
 the test or run that covers it. A test marked *pending* is listed in ``signoff/pending`` until it runs.
 Where the fix is in the second circuit, which is kept in the history and does not convert yet, the row
-says so, and the converting circuit still has the fault.
+says so, and the converting circuit still has the fault unless the row names its own fix.
 
 .. list-table::
    :header-rows: 1
@@ -143,8 +143,8 @@ says so, and the converting circuit still has the fault.
    * - DR-17
      - The ring's copy paired unlike devices, so the copy ratio moved to 0.82 and 1.15 of tt at ss_cold and ff_hot.
      - high
-     - Every copy is a count of one NMOS unit (four 4u/10u in series): M2 eight units, the ring two, the droop copy three.
-     - Second circuit only, not converting yet: ``ring_freq`` ring diode over M2 0.2491, 0.2490 and 0.2484 at tt, ss_cold and ff_hot (target 0.25). Fold rows *pending*.
+     - In the converting circuit, eight of M2's own 12u/10u segments feed a PMOS diode of three PMOS starvers, whose copy feeds an NMOS diode of three NMOS starvers (the second circuit used a shared four-device unit).
+     - ``fold`` on the schematic, nominal seed: 1.238/1.719, 1.181/1.591 and 1.270/1.803 clocks at tt, ss_cold and ff_hot; 16 seeds 1.169 to 1.199 / 1.577 to 1.612 (ss_cold) and 1.247 to 1.293 / 1.776 to 1.830 (ff_hot). Rows fold_code0 and fold_code63 on the extracted core in CI.
    * - DR-18
      - With the switches as trip devices the rising and falling trips differ, so the period follows Vtn.
      - medium
@@ -153,8 +153,8 @@ says so, and the converting circuit still has the fault.
    * - DR-19
      - The rail margin came from an .ac of a ring parked at its trip points (65 degrees against 26 running).
      - high
-     - cap_cmim at X, a longer pass device, and the margin from a step into X around the running ring.
-     - Second circuit only, not converting yet: ``loop_rail`` shows no overshoot at tt, ss_cold and ff_hot (bound 76.3 degrees, crossover 85, 57, 90 kHz). The converting circuit's row still reads the .ac figure.
+     - 24 pF of MOS capacitance at X (160u/20u), and the margin from a 40 nA step into X with the ring running, converted by the second-order relation.
+     - ``loop`` (deck loop_rail): 66.7, 72.8 and 67.3 degrees at tt, ss_cold and ff_hot (crossover 190 to 220 kHz, above a tenth of the ring frequency). Row rail_stability.
    * - DR-20
      - At ff_hot calibration picked code 0, where M1 kept 47 mV against 138 mV.
      - high
@@ -168,8 +168,8 @@ says so, and the converting circuit still has the fault.
    * - DR-22
      - The noise bench ran at code 32 with pinned starver drains and counted a stand-in's flicker.
      - medium
-     - Trim first, hold the real ring in one state, count replicas of its own starvers on its own bias lines.
-     - Second circuit only, not converting yet: written for the steered ring; the converting circuit's noise bench is unchanged. Noise row *pending*.
+     - The noise bench trims first and copies the ring's bias chain (M2's segments, both diodes, the PMOS copy) and its starvers.
+     - ``noise``: its summed-gain check reads 0.90 at tt with the new chain and stops the bench. Noise row *pending*.
    * - DR-23
      - The whole-circuit deck took 52 minutes a corner and CI 62 minutes.
      - medium
@@ -193,13 +193,13 @@ says so, and the converting circuit still has the fault.
    * - DR-27
      - Unit copies on VGN left saturation at ff_hot.
      - high
-     - M2 and its unit near gm/I of 10, every copy's drain margin printed.
-     - Second circuit only, not converting yet: droop copy 137 mV (``loop_rail``, ff_hot), a unit with its drain at 0.3 V 41 mV (``gm_dc``, ff_hot), the ring's copy -12 mV at 1.25 times the current (``ring_freq``, ff_hot). Open.
+     - Not fixed in the converting circuit: M2 stays near gm/I of 6, and the droop was cut to a quarter so that VBPR falls less at high current.
+     - ``gm_margin`` (fdsm_gm.toml): M2 about 8 to 10 mV over saturation at ff_hot, code 63, 0.9 V; the ring's copy carries 0.974 of M2's current there (scratch operating point). Row m2_margin *pending*.
    * - DR-28
      - The diode-to-starver step paired unlike devices and the NMOS starvers took VGN.
      - high
-     - Each diode is one of its starvers' own devices; no starver takes VGN.
-     - Second circuit only, not converting yet: ``ring_freq`` starver over diode 0.971 (NMOS) and 0.987 (PMOS) mid-ramp at tt, within 0.4% over the corners.
+     - Each diode is built of its starvers' own devices (three in parallel), and no starver takes VGN.
+     - ``fold`` corner figures under DR-17; the copy ratio itself is printed by no bench yet.
    * - DR-29
      - Small switched starvers could not meet the noise budget.
      - high

@@ -33,48 +33,43 @@ searches it at power-up so that a process or temperature shift cannot carry the 
 
 ## Results
 
-Every figure below comes from the schematic of the first-cut circuit with junction areas and estimated wire
-loads, from one run of `.ci/run` (`make test`, then `signoff run signoff/fdsm.toml`) on a fresh clone of this
-tree, which ended in `SIGNOFF OPEN`: every row that failed is on the pending list. That run took 4507 s on
-8 cores with another run sharing the machine, and a second run on this tree's code took 3742 s, most of
-it the whole-circuit deck at three corners side by side. Fold figures span the row's 16 mismatch seeds.
-The transconductor, the ring and the soft rail are drawn (see Layout), but their layouts have not joined
-these benches, so no figure here is from an extracted layout. The model is not built, so no figure is from the model.
+The transconductor, the soft rail and the ring are drawn, and their extracted netlists (capacitance only)
+replace their schematics in every bench of `signoff/fdsm.toml`. The DAC is drawn and checked on its own,
+but the converter's benches keep its schematic (see Layout). The level shifter and counter are schematics
+with junction areas, and the wiring between blocks is an estimate. The figures below come from single
+`signoff sim` runs of each bench while the corners were closed, most of them on the schematic before the
+layouts joined. The last column says where each figure comes from. No figure comes from the model, which
+is not built.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| fold_code0 (clk) | 1.0 to 1.5 | 1.215 to 1.277 | 0.900 to 0.955, one seed stopped | 1.458 to 1.516 | pending |
-| fold_code63 (clk) | 1.5 to 2.0 | 1.756 to 1.836 | 1.306 to 1.373 | 2.111 to 2.190 | pending |
-| cal_clocks (clk) | at most 256 | 240 | bench stopped | 240 | pending |
-| cal_density | 0.44 to 0.56 | 0.516 | bench stopped | 0.523 | pending |
-| swing (clk) | 0.25 to 0.40 | 0.360 (code 30) | trim stopped | 0.480 (code 1) | pending |
-| inl (% of span) | at most 0.25 | 0.080 (code 30) | trim stopped | 0.420 (code 1) | pending |
-| noise (uVrms, .noise estimate) | at most 100 | 454 | 519 | 395 | pending |
-| sndr (dB, model) | at least 46 | not built | not built | not built | pending |
-| power (uW) | at most 40 at tt | 12.7 | | 14.5 (not judged) | met |
-| main_tt (density error) | at most 0.02 | 0 | | | met |
-| main_corners (density error) | at most 0.02 | 0 | bench stopped | 0 | pending |
-| fvf_stability (deg) | at least 45 | 73.7 | 72.5 | 75.4 | met |
-| rail_stability (deg) | at least 45 | 65.3 | 65.1 | 71.6 | met, see below |
-| startup (us) | at most 50 | 30.1 | 35.1 | 22.3 | met |
-| model_agreement (%) | at most 2 | not built | | | pending |
-| logic_bench, logic_reset, flow rows | | not built | | | pending |
+| Row | Limit | tt | ss_cold | ff_hot | From | Status |
+|---|---|---|---|---|---|---|
+| fold_code0 (clk) | 1.0 to 1.5 | 1.238 | 1.169 to 1.199 (16 seeds) | 1.247 to 1.293 (16 seeds) | schematic | row in CI |
+| fold_code63 (clk) | 1.5 to 2.0 | 1.719 | 1.577 to 1.612 (16 seeds) | 1.776 to 1.830 (16 seeds) | schematic | row in CI |
+| cal_clocks (clk) | at most 256 | 240 (earlier circuit) | deck stops | 240 | schematic | pending |
+| cal_density | 0.44 to 0.56 | 0.516 (earlier circuit) | deck stops | 0.516 | schematic | pending |
+| swing (clk) | 0.25 to 0.40 | 0.308 (code 38) | 0.248 (code 48) | 0.366 (code 33) | schematic, before R_in was cut by 5% | row in CI |
+| inl (% of span) | at most 0.25 | 0.103 (code 38) | 0.29 | 0.234 (code 33) | schematic | pending |
+| noise (uVrms, .noise estimate) | at most 100 | bench stops | | | extracted | pending |
+| fvf_stability (deg) | at least 45 | 79.1 | | | extracted transconductor | row in CI |
+| rail_stability (deg) | at least 45 | 68.3 | 72.8 | 67.3 | schematic, running ring | row in CI |
+| startup (us) | at most 50 | | 34.33 | 34.29 | extracted gm, soft rail and ring | row in CI |
+| power (uW) | at most 40 at tt | | | 19.9 | schematic | row in CI |
+| main_tt, main_corners (density error) | at most 0.02 | 0 (earlier circuit) | deck stops | 0 | schematic | main_corners pending |
+| sndr, model_agreement, logic, reset, flow | | not built | | | | pending |
 
-"Bench stopped" means that ngspice stopped the whole-circuit transient with "timestep too small" at
-ss_cold, soon after reset release. "Trim stopped" means that ngspice stopped a trim deck with "timestep
-too small" at IREF (ss_cold, code 48). At the fold's stopped seed (ss_cold, sample 14) the ring at code 0
-is so slow that its window runs past the end of the transient. The frequency decks now start the ring
-from an initial condition and print a figure only once the two halves of a window agree within 0.1%, so
-the trim search now reaches ff_hot, where it ends at code 1 with a swing above its window.
-
-The rail margins come from an .ac analysis that linearises the ring at its trip points, where it loads the
-rail with 31 uS instead of the 5.6 uS of a running ring, so they overstate the margin. A scratch analysis
-with the running ring's conductance in its place gives 26 degrees at tt, while the start-up and
-whole-circuit transients show a steady rail (see `doc/design_notes.md`). Treat the rail_stability row as
-met by its bench but not yet shown with a running ring. The stretch row (56 dB on the model) is not
-measured.
+The swing and INL at ss_cold come from a five-level copy of the linearity bench at code 48 and from the
+linearity bench at code 47 before the last trims, because the trim search stopped at ss_cold until its
+current tolerance was raised. The whole-circuit deck stops at ss_cold with "timestep too small" a few
+microseconds after reset release, when the toggle flop is first clocked (see `doc/design_notes.md`). The
+rail margin is the step response of the rail's per-period average around the running ring, converted by
+the second-order relation. The FVF margin is the worst of codes 0 and 63 at inputs 0.3 and 0.9 V, with
+the loop opened between the transconductor's schematic halves, because a drawn block cannot be opened.
+The CI run's own figures are printed in its log by `signoff run signoff/fdsm.toml`.
 
 ### Other figures at tt
+
+These figures are from the first circuit before the corner repairs (old ring copy, DAC and droop), kept
+for comparison.
 
 These come from single runs of `signoff sim` on the schematic; the whole-circuit figures from `convert`
 match the CI run above.

@@ -227,6 +227,22 @@ halves from the schematic when the run's netlist lacks them, and says so. A clos
 to VGN taken as a second-order low-pass) read 89 degrees where the opened loop gives 80, because that
 response is dominated by one pole, so it was not used.
 
+**Trim search stopped at IREF.** The trim decks stopped with "timestep too small" at IREF at ss_cold and,
+with the new bias chain, at tt. A current tolerance of 10 pA (abstol) lets Newton converge there, and with
+trtol=1 the ring period moved 0.010% against reltol=1e-4 at code 0, ss_cold. The fold deck takes the same
+tolerances with trtol=2 and windows of two periods after 4 us (0.052% and 0.044% against the tight
+settings at ss_cold), which brings a seed from about 185 s to about 60 s.
+
+**Whole-circuit deck still stops at ss_cold.** The stop comes a few microseconds after reset release, every
+time on the same event: R0 crosses its trip point, P falls, the level shifter flips and the toggle flop is
+clocked for the first time. gmin, trapezoidal integration, xtrtol=3 and the default vntol only delayed it
+(64.7 to 104.6 us). A scratch deck with reset released at 4.2 us reproduces it in 75 s of CPU. Not fixed.
+
+**Noise bench check after the new bias chain.** With the ring's new bias chain copied into the noise bench,
+its summed gain from VIN reads 0.90 at tt (trimmed code 39, extracted blocks), outside the bench's 10%
+check, so the bench stops. The slopes came from short ring transients (d ln f/d ln I 0.88) and the sum
+from the bench's copies, and the two no longer agree. Not fixed.
+
 ## Second circuit (steered ring, unit copies, regulated soft rail)
 
 The second circuit answers findings DR-17 to DR-32 and is kept in the history as the commit "Steered-starver
