@@ -36,30 +36,28 @@ searches it at power-up so that a process or temperature shift cannot carry the 
 The transconductor, the soft rail and the ring are drawn, and their extracted netlists (capacitance only)
 replace their schematics in every bench of `signoff/fdsm.toml`. The DAC is drawn and checked on its own,
 but the converter's benches keep its schematic (see Layout). The level shifter and counter are schematics
-with junction areas, and the wiring between blocks is an estimate. The figures below come from single
-`signoff sim` runs of each bench while the corners were closed, most of them on the schematic before the
-layouts joined. The last column says where each figure comes from. No figure comes from the model, which
+with junction areas, and the wiring between blocks is an estimate. The fold, swing, INL, noise and loop figures below come from
+the CI run on this tree (the swing at ff_hot from a rerun of that bench after its settle time was
+lengthened). The others come from single `signoff sim` runs while the corners were closed. The last column says where each figure comes from. No figure comes from the model, which
 is not built.
 
 | Row | Limit | tt | ss_cold | ff_hot | From | Status |
 |---|---|---|---|---|---|---|
-| fold_code0 (clk) | 1.0 to 1.5 | 1.238 | 1.169 to 1.199 (16 seeds) | 1.247 to 1.293 (16 seeds) | schematic | row in CI |
-| fold_code63 (clk) | 1.5 to 2.0 | 1.719 | 1.577 to 1.612 (16 seeds) | 1.776 to 1.830 (16 seeds) | schematic | row in CI |
+| fold_code0 (clk, 16 seeds) | 1.0 to 1.5 | 1.177 to 1.220 | 1.123 to 1.163 | 1.209 to 1.254 | extracted gm, soft rail and ring | row in CI |
+| fold_code63 (clk, 16 seeds) | 1.5 to 2.0 | 1.642 to 1.694 | 1.521 to 1.568 | 1.726 to 1.782 | extracted gm, soft rail and ring | row in CI |
 | cal_clocks (clk) | at most 256 | 240 (earlier circuit) | deck stops | 240 | schematic | pending |
 | cal_density | 0.44 to 0.56 | 0.516 (earlier circuit) | deck stops | 0.516 | schematic | pending |
-| swing (clk) | 0.25 to 0.40 | 0.308 (code 38) | 0.248 (code 48) | 0.366 (code 33) | schematic, before R_in was cut by 5% | row in CI |
-| inl (% of span) | at most 0.25 | 0.103 (code 38) | 0.29 | 0.234 (code 33) | schematic | pending |
-| noise (uVrms, .noise estimate) | at most 100 | bench stops | | | extracted | pending |
-| fvf_stability (deg) | at least 45 | 79.1 | | | extracted transconductor | row in CI |
-| rail_stability (deg) | at least 45 | 68.3 | 72.8 | 67.3 | schematic, running ring | row in CI |
+| swing (clk) | 0.25 to 0.40 | 0.323 (code 39) | 0.258 (code 55) | 0.383 (code 31) | extracted gm, soft rail and ring | row in CI |
+| inl (% of span) | at most 0.25 | 0.072 (code 39) | 0.256 (code 55) | 0.182 (code 31) | extracted gm, soft rail and ring | pending |
+| noise (uVrms, .noise estimate) | at most 100 | bench stops (gain check 0.90) | bench stops (0.85) | 472.5 | extracted gm, soft rail and ring | pending |
+| fvf_stability (deg) | at least 45 | 79.2 | 78.9 | 80.3 | schematic halves of gm, extracted rail and ring | row in CI |
+| rail_stability (deg) | at least 45 | 68.3 | 74.2 | 76.3 | extracted gm, soft rail and ring, running ring | row in CI |
 | startup (us) | at most 50 | | 34.33 | 34.29 | extracted gm, soft rail and ring | row in CI |
 | power (uW) | at most 40 at tt | | | 19.9 | schematic | row in CI |
 | main_tt, main_corners (density error) | at most 0.02 | 0 (earlier circuit) | deck stops | 0 | schematic | main_corners pending |
 | sndr, model_agreement, logic, reset, flow | | not built | | | | pending |
 
-The swing and INL at ss_cold come from a five-level copy of the linearity bench at code 48 and from the
-linearity bench at code 47 before the last trims, because the trim search stopped at ss_cold until its
-current tolerance was raised. The whole-circuit deck stops at ss_cold with "timestep too small" a few
+The whole-circuit deck stops at ss_cold with "timestep too small" a few
 microseconds after reset release, when the toggle flop is first clocked (see `doc/design_notes.md`). The
 rail margin is the step response of the rail's per-period average around the running ring, converted by
 the second-order relation. The FVF margin is the worst of codes 0 and 63 at inputs 0.3 and 0.9 V, with
