@@ -45,8 +45,8 @@ is not built.
 |---|---|---|---|---|---|---|
 | fold_code0 (clk, 16 seeds) | 1.0 to 1.5 | 1.177 to 1.220 | 1.123 to 1.163 | 1.209 to 1.254 | extracted gm, soft rail and ring | row in CI |
 | fold_code63 (clk, 16 seeds) | 1.5 to 2.0 | 1.642 to 1.694 | 1.521 to 1.568 | 1.726 to 1.782 | extracted gm, soft rail and ring | row in CI |
-| cal_clocks (clk) | at most 256 | 240 (earlier circuit) | deck stops | 240 | schematic | pending |
-| cal_density | 0.44 to 0.56 | 0.516 (earlier circuit) | deck stops | 0.516 | schematic | pending |
+| cal_clocks (clk) | at most 256 | deck stopped at 72 us in CI | deck stops | 240 | schematic | pending |
+| cal_density | 0.44 to 0.56 | deck stopped at 72 us in CI | deck stops | 0.516 | schematic | pending |
 | swing (clk) | 0.25 to 0.40 | 0.323 (code 39) | 0.258 (code 55) | 0.383 (code 31) | extracted gm, soft rail and ring | row in CI |
 | inl (% of span) | at most 0.25 | 0.072 (code 39) | 0.256 (code 55) | 0.182 (code 31) | extracted gm, soft rail and ring | pending |
 | noise (uVrms, .noise estimate) | at most 100 | bench stops (gain check 0.90) | bench stops (0.85) | 472.5 | extracted gm, soft rail and ring | pending |
@@ -54,11 +54,14 @@ is not built.
 | rail_stability (deg) | at least 45 | 68.3 | 74.2 | 76.3 | extracted gm, soft rail and ring, running ring | row in CI |
 | startup (us) | at most 50 | | 34.33 | 34.29 | extracted gm, soft rail and ring | row in CI |
 | power (uW) | at most 40 at tt | | | 19.9 | schematic | row in CI |
-| main_tt, main_corners (density error) | at most 0.02 | 0 (earlier circuit) | deck stops | 0 | schematic | main_corners pending |
+| main_tt, main_corners (density error) | at most 0.02 | deck stopped at 72 us in CI | deck stops | 0 (schematic, bench branch) | extracted gm, soft rail and ring | main_tt fails, main_corners pending |
 | sndr, model_agreement, logic, reset, flow | | not built | | | | pending |
 
-The whole-circuit deck stops at ss_cold with "timestep too small" a few
-microseconds after reset release, when the toggle flop is first clocked (see `doc/design_notes.md`). The
+The whole-circuit deck stopped with "timestep too small" a few microseconds after reset release, when
+the toggle flop is first clocked, at ss_cold and, in the CI run on the extracted blocks, at tt as well,
+so the met rows main_tt and power had no figure there and that run failed. The deck now takes
+xtrtol=3 and gmin=1e-11, which carried a scratch copy past the stop at tt, but it has not been run to the
+end on this tree (see `doc/design_notes.md`). The
 rail margin is the step response of the rail's per-period average around the running ring, converted by
 the second-order relation. The FVF margin is the worst of codes 0 and 63 at inputs 0.3 and 0.9 V, with
 the loop opened between the transconductor's schematic halves, because a drawn block cannot be opened.
