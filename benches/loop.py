@@ -8,8 +8,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from fdsm import spiceout
+
+import front
 
 DECKS = {"loop_ac": ["phase_margin_deg"], "loop_rail": ["rail_phase_margin_deg"]}
 PARENTS = {"fdsm_front", "fdsm_core"}
@@ -53,12 +56,23 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     failed = []
+
+    # Trim first, so that the rail loop runs at the code that calibration picks
+    code = front.trim_code()
+    print(f"trim_code = {code}")
+    bits = " ".join(f"bit{bit}={code >> bit & 1}" for bit in range(6))
+
     for name, required in DECKS.items():
         path = folder / f"{name}.sp"
         deck = prepare(ROOT / "benches" / f"{name}.sp", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd)
         if name == "loop_ac":
             title, rest = deck.split("\n", 1)
             deck = f"{title}\n{halves(os.environ['SIGNOFF_NETLIST'], folder)}{rest}"
+        else:
+            default = ".param bit0=0 bit1=0 bit2=0 bit3=0 bit4=0 bit5=1"
+            if default not in deck:
+                raise spiceout.SpiceError(f"{name} lacks its code parameters")
+            deck = deck.replace(default, f".param {bits}")
         path.write_text(deck)
         print(f"loop: running {name}", flush=True)
         run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)

@@ -12,13 +12,24 @@ Iref iref 0 1u
 Vin source 0 0.6
 Rsource source vin 10k
 
-* Code 32 through kit buffers
-Xbuf0 d0 0 vdd 0 sg13g2_buf_1
-Xbuf5 d5 vdd vdd 0 sg13g2_buf_1
+* Calibrated code through kit buffers; the loop bench sets the bits after its trim search
+.param bit0=0 bit1=0 bit2=0 bit3=0 bit4=0 bit5=1
+Vb0 b0 0 {bit0*vdd}
+Vb1 b1 0 {bit1*vdd}
+Vb2 b2 0 {bit2*vdd}
+Vb3 b3 0 {bit3*vdd}
+Vb4 b4 0 {bit4*vdd}
+Vb5 b5 0 {bit5*vdd}
+Xbuf0 d0 b0 vdd 0 sg13g2_buf_1
+Xbuf1 d1 b1 vdd 0 sg13g2_buf_1
+Xbuf2 d2 b2 vdd 0 sg13g2_buf_1
+Xbuf3 d3 b3 vdd 0 sg13g2_buf_1
+Xbuf4 d4 b4 vdd 0 sg13g2_buf_1
+Xbuf5 d5 b5 vdd 0 sg13g2_buf_1
 
 * Transconductor and DAC make VGN and VBP
 Xgm vin ix vgn vbp vdd 0 fdsm_gm
-Xdac iref vbp ix d0 d0 d0 d0 d0 d5 vdd 0 fdsm_dac
+Xdac iref vbp ix d0 d1 d2 d3 d4 d5 vdd 0 fdsm_dac
 
 * Soft rail, with the step injected at the pass gate X
 Xrail vrail vgn vbp vdd 0 fdsm_softrail

@@ -115,9 +115,9 @@ XUF u5 vgn u6 0 sg13_lv_nmos w=12u l=10u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.
 XUG u6 vgn u7 0 sg13_lv_nmos w=12u l=10u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
 XUH u7 vgn 0 0 sg13_lv_nmos w=12u l=10u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
 Vchain vrail chain 0
-XDP bpr bpr chain vrail sg13_lv_pmos w=24u l=2u ng=3 ad=4.08p as=6.8p pd=26.72u ps=31.36u
-XCN bn bpr chain vrail sg13_lv_pmos w=24u l=2u ng=3 ad=4.08p as=6.8p pd=26.72u ps=31.36u
-XDN bn bn 0 0 sg13_lv_nmos w=1.8u l=8u ng=3 ad=0.306p as=0.51p pd=2.88u ps=4.8u
+XDP bpr bpr chain vrail sg13_lv_pmos w=24u l=2u ng=3
+XCN bn bpr chain vrail sg13_lv_pmos w=24u l=2u ng=3
+XDN bn bn 0 0 sg13_lv_nmos w=1.8u l=8u ng=3
 
 * Bench copies of the three NMOS starvers, one per stage, so that their own noise averages as in the ring
 Vdrain3 sdrain3 0 0.35

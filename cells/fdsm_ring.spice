@@ -15,14 +15,14 @@ XMUH mu_7 VGN VSS VSS sg13_lv_nmos w=12u l=10u ng=1 ad=4.08p as=4.08p pd=24.68u 
 
 * PMOS starve bias
 * Three PMOS starvers in parallel, so each starver carries a third of M2's current
-XMDP VBPR VBPR VRAIL VRAIL sg13_lv_pmos w=24u l=2u ng=3 ad=4.08p as=6.8p pd=26.72u ps=31.36u
+XMDP VBPR VBPR VRAIL VRAIL sg13_lv_pmos w=24u l=2u ng=3
 * Holds VBPR against the switches' kick at each edge
 XMDC VRAIL VBPR VRAIL VRAIL sg13_lv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * NMOS starve bias
 * Three PMOS starvers copy VBPR into three NMOS starvers, so both edges run at the same current
-XMCN VBN VBPR VRAIL VRAIL sg13_lv_pmos w=24u l=2u ng=3 ad=4.08p as=6.8p pd=26.72u ps=31.36u
-XMDN VBN VBN VSS VSS sg13_lv_nmos w=1.8u l=8u ng=3 ad=0.306p as=0.51p pd=2.88u ps=4.8u
+XMCN VBN VBPR VRAIL VRAIL sg13_lv_pmos w=24u l=2u ng=3
+XMDN VBN VBN VSS VSS sg13_lv_nmos w=1.8u l=8u ng=3
 * Holds VBN the same way
 XMNC VSS VBN VSS VSS sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 

@@ -13,8 +13,8 @@ XMDD VD VBP VD_3 VDD sg13_lv_pmos w=6u l=10u ng=1 ad=2.04p as=2.04p pd=12.68u ps
 XRD VD VSS VSS rppd w=0.5u l=920u b=0
 
 * Droop copy of the control current
-* W/L a hundred-and-twentieth of M2, about 25 nA. A fourfold droop bent the curve down at ff_hot,
-* where the lower rail leaves the ring's copy of M2 short of saturation at the top of the span.
+* W/L a hundred-and-twentieth of M2, about 25 nA. A fourfold droop bent the curve down at ss_cold and
+* ff_hot; at ff_hot the lower rail leaves the ring's copy of M2 short of saturation at the top of the span.
 XMWA VD VGN MW_1 VSS sg13_lv_nmos w=0.15u l=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMWB MW_1 VGN MW_2 VSS sg13_lv_nmos w=0.15u l=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMWC MW_2 VGN MW_3 VSS sg13_lv_nmos w=0.15u l=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -75,14 +75,15 @@ XMKD K K VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.6
 .subckt fdsm_softrail_pass VRAIL X VDD VSS
 
 * Pass device
-* Short and wide to carry 4 uA with only 0.14 V across it at ss, -40 C, 1.08 V
+* Short and wide for the ring's 7 to 8 uA. At ss, -40 C, 1.08 V it keeps only 0.10 V across it, below
+* the 0.15 V that the rail needs to stay in regulation there.
 XMP VRAIL X VDD VDD sg13_lv_pmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
 
 * Compensation at X
-* About 24 pF makes X the dominant pole with the ring running (67 to 73 degrees in the loop
+* About 24 pF makes X the dominant pole with the ring running (68 to 76 degrees in the loop
 * bench). 6 pF gave 42 degrees once the ring's running load replaced its trip-point load. It is
 * referenced to VDD so X follows a supply step.
-XMCX VDD X VDD VDD sg13_lv_pmos w=160u l=20u ng=8 ad=13.6p as=16.3p pd=72u ps=90u
+XMCX VDD X VDD VDD sg13_lv_pmos w=160u l=20u ng=8
 
 * Rail capacitor
 * 2.4 pF is enough because the ring's draw is nearly DC with both edges starved

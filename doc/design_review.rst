@@ -154,7 +154,7 @@ says so, and the converting circuit still has the fault unless the row names its
      - The rail margin came from an .ac of a ring parked at its trip points (65 degrees against 26 running).
      - high
      - 24 pF of MOS capacitance at X (160u/20u), and the margin from a 40 nA step into X with the ring running, converted by the second-order relation.
-     - ``loop`` (deck loop_rail): 66.7, 72.8 and 67.3 degrees at tt, ss_cold and ff_hot (crossover 190 to 220 kHz, above a tenth of the ring frequency). Row rail_stability.
+     - ``loop`` (deck loop_rail), CI run on the extracted blocks at code 32: 68.3, 74.2 and 76.3 degrees at tt, ss_cold and ff_hot (crossover 214, 148 and 332 kHz, above a tenth of the ring frequency). The bench now runs at the trimmed code. Row rail_stability.
    * - DR-20
      - At ff_hot calibration picked code 0, where M1 kept 47 mV against 138 mV.
      - high

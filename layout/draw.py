@@ -59,6 +59,16 @@ def make_devices(block, specs):
     return {key: cells[name] for key, name in names.items()}
 
 
+def pmos(w, l, ng="1"):
+    """A thin-oxide PMOS PCell entry."""
+    return ("pmos", {"model": "sg13_lv_pmos", "w": w, "l": l, "ng": ng})
+
+
+def nmos(w, l, ng="1"):
+    """A thin-oxide NMOS PCell entry."""
+    return ("nmos", {"model": "sg13_lv_nmos", "w": w, "l": l, "ng": ng})
+
+
 class Block:
     def __init__(self, name, specs=None, devices=None):
         self.cell = gdstk.Cell(name)
@@ -152,10 +162,10 @@ class Block:
 
 def draw_gm():
     block = Block("fdsm_gm", {
-        "m1": ("nmos", {"model": "sg13_lv_nmos", "w": "10u", "l": "10u", "ng": "1"}),
-        "m2": ("nmos", {"model": "sg13_lv_nmos", "w": "12u", "l": "10u", "ng": "1"}),
-        "m3": ("nmos", {"model": "sg13_lv_nmos", "w": "4u", "l": "10u", "ng": "1"}),
-        "m56": ("pmos", {"model": "sg13_lv_pmos", "w": "3u", "l": "10u", "ng": "1"}),
+        "m1": nmos("10u", "10u"),
+        "m2": nmos("12u", "10u"),
+        "m3": nmos("4u", "10u"),
+        "m56": pmos("3u", "10u"),
         "r_in": ("rppd", {"w": "0.5u", "l": "108.75u", "b": "0"}),
         "r4": ("rppd", {"w": "0.5u", "l": "103.125u", "b": "0"}),
         "tap_long": ("ptap1", {"w": "120u", "l": "1u"}),
@@ -314,18 +324,18 @@ def draw_stage(ring):
 
 def draw_ring():
     ring = Block("fdsm_ring", {
-        "seg": ("nmos", {"model": "sg13_lv_nmos", "w": "12u", "l": "10u", "ng": "1"}),
-        "diode_p": ("pmos", {"model": "sg13_lv_pmos", "w": "24u", "l": "2u", "ng": "3"}),
-        "diode_n": ("nmos", {"model": "sg13_lv_nmos", "w": "1.8u", "l": "8u", "ng": "3"}),
-        "hold_p": ("pmos", {"model": "sg13_lv_pmos", "w": "4u", "l": "4u", "ng": "1"}),
-        "hold_n": ("nmos", {"model": "sg13_lv_nmos", "w": "4u", "l": "4u", "ng": "1"}),
-        "sw_p": ("pmos", {"model": "sg13_lv_pmos", "w": "8u", "l": "0.15u", "ng": "1"}),
-        "sw_n": ("nmos", {"model": "sg13_lv_nmos", "w": "4u", "l": "0.15u", "ng": "1"}),
-        "st_p": ("pmos", {"model": "sg13_lv_pmos", "w": "8u", "l": "2u", "ng": "1"}),
-        "st_n": ("nmos", {"model": "sg13_lv_nmos", "w": "0.6u", "l": "8u", "ng": "1"}),
-        "gate_c": ("pmos", {"model": "sg13_lv_pmos", "w": f"{TIMING_GATE_W}u", "l": "4u", "ng": "1"}),
-        "inv_n": ("nmos", {"model": "sg13_lv_nmos", "w": "0.5u", "l": "0.5u", "ng": "1"}),
-        "inv_p": ("pmos", {"model": "sg13_lv_pmos", "w": "1u", "l": "0.5u", "ng": "1"}),
+        "seg": nmos("12u", "10u"),
+        "diode_p": pmos("24u", "2u", "3"),
+        "diode_n": nmos("1.8u", "8u", "3"),
+        "hold_p": pmos("4u", "4u"),
+        "hold_n": nmos("4u", "4u"),
+        "sw_p": pmos("8u", "0.15u"),
+        "sw_n": nmos("4u", "0.15u"),
+        "st_p": pmos("8u", "2u"),
+        "st_n": nmos("0.6u", "8u"),
+        "gate_c": pmos(f"{TIMING_GATE_W}u", "4u"),
+        "inv_n": nmos("0.5u", "0.5u"),
+        "inv_p": pmos("1u", "0.5u"),
         "tap": ("ptap1", {"w": "85u", "l": "1u"}),
         "well_tap": ("ntap1", {"w": "85u", "l": "1u"}),
     })
@@ -436,19 +446,19 @@ CX_W, CX_L, CX_NG = 160.0, 20.0, 8
 def draw_softrail():
     finger = CX_W / CX_NG
     block = Block("fdsm_softrail", {
-        "md": ("pmos", {"model": "sg13_lv_pmos", "w": "6u", "l": "10u", "ng": "1"}),
-        "mx": ("pmos", {"model": "sg13_lv_pmos", "w": "3u", "l": "10u", "ng": "1"}),
-        "mg": ("pmos", {"model": "sg13_lv_pmos", "w": "1.5u", "l": "10u", "ng": "1"}),
-        "mw": ("nmos", {"model": "sg13_lv_nmos", "w": "0.15u", "l": "10u", "ng": "1"}),
-        "mf": ("pmos", {"model": "sg13_lv_pmos", "w": "8.5u", "l": "4u", "ng": "1"}),
-        "mp": ("pmos", {"model": "sg13_lv_pmos", "w": "10u", "l": "0.5u", "ng": "1"}),
-        "mcx": ("pmos", {"model": "sg13_lv_pmos", "w": f"{CX_W:g}u", "l": f"{CX_L:g}u", "ng": str(CX_NG)}),
-        "mnb": ("nmos", {"model": "sg13_lv_nmos", "w": "4u", "l": "4u", "ng": "2"}),
-        "mcas": ("nmos", {"model": "sg13_lv_nmos", "w": "2u", "l": "1u", "ng": "1"}),
-        "mbn": ("nmos", {"model": "sg13_lv_nmos", "w": "2u", "l": "4u", "ng": "1"}),
-        "mbl": ("nmos", {"model": "sg13_lv_nmos", "w": "0.8u", "l": "4u", "ng": "1"}),
-        "mcd": ("nmos", {"model": "sg13_lv_nmos", "w": "1u", "l": "1u", "ng": "1"}),
-        "mkd": ("nmos", {"model": "sg13_lv_nmos", "w": "0.5u", "l": "4u", "ng": "1"}),
+        "md": pmos("6u", "10u"),
+        "mx": pmos("3u", "10u"),
+        "mg": pmos("1.5u", "10u"),
+        "mw": nmos("0.15u", "10u"),
+        "mf": pmos("8.5u", "4u"),
+        "mp": pmos("10u", "0.5u"),
+        "mcx": pmos(f"{CX_W:g}u", f"{CX_L:g}u", str(CX_NG)),
+        "mnb": nmos("4u", "4u", "2"),
+        "mcas": nmos("2u", "1u"),
+        "mbn": nmos("2u", "4u"),
+        "mbl": nmos("0.8u", "4u"),
+        "mcd": nmos("1u", "1u"),
+        "mkd": nmos("0.5u", "4u"),
         "rd": ("rppd", {"w": "0.5u", "l": "57.5u", "b": "0"}),
         "cr": ("cmim", {"w": "40u", "l": "40u"}),
         "via_m1_m5": ("via_stack", {"b_layer": "Metal1", "t_layer": "Metal5", "vn_columns": 2, "vn_rows": 2}),
@@ -639,11 +649,11 @@ def dac_bits():
 
 def draw_dac():
     dac = Block("fdsm_dac", {
-        "unit": ("pmos", {"model": "sg13_lv_pmos", "w": "0.16u", "l": "10u", "ng": "1"}),
-        "wide": ("pmos", {"model": "sg13_lv_pmos", "w": "12u", "l": "10u", "ng": "1"}),
-        **{f"steer{bit}": ("nmos", {"model": "sg13_lv_nmos", "w": f"{2 ** bit}u", "l": "0.13u", "ng": f"{2 ** bit}"})
+        "unit": pmos("0.16u", "10u"),
+        "wide": pmos("12u", "10u"),
+        **{f"steer{bit}": nmos(f"{2 ** bit}u", "0.13u", f"{2 ** bit}")
            for bit in range(6)},
-        **{f"dump{bit}": ("pmos", {"model": "sg13_lv_pmos", "w": f"{0.3 * 2 ** bit:.1f}u", "l": "0.13u", "ng": f"{2 ** bit}"})
+        **{f"dump{bit}": pmos(f"{0.3 * 2 ** bit:.1f}u", "0.13u", f"{2 ** bit}")
            for bit in range(6)},
         "r1": ("rppd", {"w": "0.5u", "l": "0.5u", "b": "0"}),
         "well_tap": ("ntap1", {"w": "138u", "l": "1u"}),

@@ -217,9 +217,18 @@ was cut from 1832 to 1740 um of rppd to centre it.
 **Rail margin with the running ring.** The .ac figure came from a ring parked at its trip points. A 40 nA
 step into X with the ring running (`loop_rail`) overshot by 27% with 6 pF at X, which the second-order
 relation turns into 41.6 degrees at tt. With the MOS capacitor at X grown to 160u/20u (about 24 pF) the bench
-gives 66.7, 72.8 and 67.3 degrees at tt, ss_cold and ff_hot, with a crossover near 190 to 220 kHz from the
-rise time. That is above a tenth of the ring frequency, which the plan aimed for, but the margin is taken
-with the ring running, so the figure holds.
+gives 66.7, 72.8 and 67.3 degrees at tt, ss_cold and ff_hot (scratch runs), and 68.3, 74.2 and 76.3 degrees
+in the CI run on the extracted blocks, with a crossover of 214, 148 and 332 kHz from the rise time. That is
+above a tenth of the ring frequency, which the plan aimed for. These runs held the DAC at code 32, not at
+the calibrated code (39, 55 and 31 in the same CI run), so the loop bench now trims first and runs the
+rail deck at the trimmed code. At ss_cold it trims to code 55, where the ring runs at 1.495 MHz and the
+margin is 76.3 degrees (single `signoff sim` run, extracted blocks).
+
+**Pass device short of headroom at ss_cold.** The ring and its bias chain now draw 7 to 8 uA from the rail,
+against about 4 uA before, and the pass device (10u/0.5u) keeps only 0.098 V across it at ss_cold, against
+the 0.15 V that the rail needs to stay in regulation (``loop``, CI run, code 32). The rail still settles
+and the rail margin there is 74 degrees, but a wider pass device, with the capacitance at X scaled to
+keep the crossover, is the fix. Not done.
 
 **FVF loop cannot be opened in a drawn block.** The loop bench opened the FVF between the transconductor's
 follower and shunt halves. The extracted netlist holds only the whole block, so the bench now takes the two
