@@ -15,7 +15,7 @@ module fdsm_cal (
   localparam logic [5:0] WINDOW = 6'd32;
   localparam logic [5:0] LAST_TICK = GUARD + WINDOW - 6'd1;
   localparam logic [5:0] HALF = WINDOW / 6'd2;
-  localparam logic [5:0] RANGE_MARGIN = 6'd4;
+  localparam logic [5:0] RANGE_MARGIN = 6'd2;
 
   logic [2:0] bit_index;
   logic [5:0] tick;

@@ -13,6 +13,7 @@ module fdsm_cal_tb;
 
   localparam int CURVE_EXACT = 0;
   localparam int CURVE_NOMINAL = 1;
+  localparam int CURVE_CONSTANT = 2;
 
   logic clk = 1'b0;
   logic rst_n;
@@ -28,6 +29,7 @@ module fdsm_cal_tb;
   int mode = MODE_RING;
   int curve = CURVE_EXACT;
   int target = 33;
+  real constant_clocks = 1.5;
   real phase = 0.0;
   logic toggle_now;
   logic r1 = 1'b0;
@@ -51,6 +53,7 @@ module fdsm_cal_tb;
   function automatic real ring_clocks(input logic [5:0] trial);
     real f;
     if (curve == CURVE_EXACT) f = (47.0 + $itor(trial) - $itor(target)) / 32.0;
+    else if (curve == CURVE_CONSTANT) f = constant_clocks;
     else f = 1.24 + $itor(trial) * 0.0078;
     if (f < 1.02) f = 1.02;
     if (f > 1.98) f = 1.98;
@@ -111,13 +114,21 @@ module fdsm_cal_tb;
     check(busy === 1'b0, "busy falls with done");
   endtask
 
-  // Check the code holds after done
+  // Check the code and flags hold at every clock after done
   task automatic check_hold;
     logic [5:0] final_code;
+    logic final_range;
+    int moved;
     final_code = code;
-    repeat (100) @(posedge clk);
-    #1;
-    check(code === final_code && done === 1'b1 && busy === 1'b0, "code holds after done");
+    final_range = out_of_range;
+    moved = 0;
+    repeat (100) begin
+      @(posedge clk);
+      #1;
+      if (code !== final_code || done !== 1'b1 || busy !== 1'b0 || out_of_range !== final_range)
+        moved++;
+    end
+    check(moved == 0, $sformatf("code and flags hold after done (moved at %0d of 100 clocks)", moved));
   endtask
 
   task automatic exact_case(input int goal, input real start_phase);
@@ -131,6 +142,25 @@ module fdsm_cal_tb;
     check(clocks == CAL_EXPECTED, $sformatf("calibration takes %0d clocks", CAL_EXPECTED));
     check(code == goal, $sformatf("search ends on %0d", goal));
     check(out_of_range === 1'b0, "in range");
+    check_hold();
+  endtask
+
+  // A ring that ignores the code ends at one end, flagged unless its last count is 14 to 18
+  task automatic constant_case(input int last_count, input real start_phase);
+    int clocks;
+    logic [5:0] end_code;
+    logic flagged;
+    end_code = last_count > 16 ? 6'd63 : 6'd0;
+    flagged = last_count > 18 || last_count < 14;
+    $display("case: constant ring, last count %0d", last_count);
+    mode = MODE_RING;
+    curve = CURVE_CONSTANT;
+    constant_clocks = 2.0 - $itor(last_count) / 32.0;
+    apply_reset(start_phase);
+    run_calibration(clocks);
+    check(code == end_code, $sformatf("constant ring ends at %0d", end_code));
+    check(out_of_range === flagged, $sformatf("out_of_range is %b at last count %0d", flagged,
+                                              last_count));
     check_hold();
   endtask
 
@@ -167,6 +197,15 @@ module fdsm_cal_tb;
     check(residual <= 1.0 / 32.0 + 0.0078, $sformatf("centred within a window step (f %0.4f)",
                                                     ring_clocks(code)));
     check(out_of_range === 1'b0, "in range on the nominal curve");
+    check_hold();
+
+    // Flag an end outside 16 +/- 2 counts
+    constant_case(20, 0.0);
+    constant_case(19, 0.31);
+    constant_case(18, 0.62);
+    constant_case(14, 0.17);
+    constant_case(13, 0.48);
+    constant_case(11, 0.79);
 
     // Catch a stopped ring
     $display("case: bitstream stuck at 0");
@@ -184,6 +223,7 @@ module fdsm_cal_tb;
     run_calibration(clocks);
     check(code == 6'd63, "stuck at 1 ends at code 63");
     check(out_of_range === 1'b1 && done === 1'b1, "stuck at 1 raises out_of_range with done");
+    check_hold();
 
     // Restart in the middle of a search
     $display("case: reset during calibration");
@@ -196,6 +236,7 @@ module fdsm_cal_tb;
     check(busy === 1'b1 && done === 1'b0 && code === 6'd32, "reset restarts the search");
     run_calibration(clocks);
     check(clocks == CAL_EXPECTED && code == 6'd20, "restarted search ends on 20");
+    check_hold();
 
     // Clear out_of_range on the next reset
     $display("case: out_of_range cleared by reset");
@@ -208,6 +249,7 @@ module fdsm_cal_tb;
     check(out_of_range === 1'b0 && done === 1'b0, "reset clears out_of_range and done");
     run_calibration(clocks);
     check(code == 6'd40 && out_of_range === 1'b0, "search after a stuck run ends on 40");
+    check_hold();
 
     $display("failures = %0d", failed);
     $display("%0d passed, %0d failed", passed, failed);
