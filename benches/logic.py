@@ -18,6 +18,8 @@ CENTRE_CLK = 1.5
 EDGE_CLK = 0.01
 BEYOND_CLK = 0.1
 
+MODEL_KEYS = ("fclk_hz", "code_fit", "step_hz", "white_hz2", "seed")
+
 RESULT = re.compile(r"^result (\S+): code (\d+), (\d+) clocks, density ([\d.]+), out_of_range (\S), "
                     r"(\d+) checks, (\d+) failed$", re.M)
 
@@ -33,7 +35,7 @@ def read_model(path):
         try:
             if fields[0] == "point" and len(fields) == 3:
                 points.append((float(fields[1]), float(fields[2])))
-            elif len(fields) == 2:
+            elif fields[0] in MODEL_KEYS and len(fields) == 2:
                 keys[fields[0]] = float(fields[1])
             else:
                 raise ValueError
