@@ -55,7 +55,7 @@ is not built.
 | startup (us) | at most 50 | 30.19 | 34.33 | 34.29 | extracted gm, soft rail and ring | row in CI |
 | power (uW) | at most 40 at tt | deck stopped at 72 us in CI | deck stops | 20.77 (not judged) | extracted gm, soft rail and ring | fails at tt |
 | main_tt, main_corners (density error) | at most 0.02 | deck stopped at 72 us in CI | deck stops | 0 | extracted gm, soft rail and ring | main_tt fails, main_corners pending |
-| sndr, model_agreement, logic, reset, flow | | not built | | | | pending |
+| sndr, model_agreement | | not built | | | | pending |
 
 The whole-circuit deck stopped with "timestep too small" a few microseconds after reset release, when
 the toggle flop is first clocked, at ss_cold and, in the CI run on the extracted blocks, at tt as well,
@@ -68,6 +68,52 @@ the second-order relation. In the CI run it was taken at code 32 rather than at 
 76.3 degrees (single `signoff sim` run after the CI run). The FVF margin is the worst of codes 0 and 63 at inputs 0.3 and 0.9 V, with
 the loop opened between the transconductor's schematic halves, because a drawn block cannot be opened.
 The CI run's own figures are printed in its log by `signoff run signoff/fdsm.toml`.
+
+### Calibration engine
+
+The engine `rtl/fdsm_cal.sv` has three benches of its own, each run once with no process corner. The
+figures below come from single `signoff sim` runs at tt on commit c57581d, the flow with an empty `HOME`.
+
+| Row | Limit | Result | From |
+|---|---|---|---|
+| logic_bench (failures) | 0 | 0 of 105 checks in 15 cases | engine RTL around the real-number model |
+| logic_reset (unknown outputs) | 0 | 0 in 2980 samples over 7 cases | engine RTL in Icarus |
+| flow_violations | 0 | 0 | routed engine, stock OpenROAD flow |
+| flow_setup_slow, flow_hold_slow (ns) | at least 0 | 797.92, 0.383 | routed engine, slow library, 5% derate |
+| flow_setup_fast, flow_hold_fast (ns) | at least 0 | 799.10, 0.130 | routed engine, fast library, 5% derate |
+
+The logic bench (`benches/logic.py`) runs the engine against `model/fdsm_model.sv` with five rings per
+corner. The corner's own ring comes from `tests/cases/model/`, a stand-in for the model's fit typed from
+the fold and swing rows and the trimmed codes of the CI run on commit 86845f3 (at ss_cold, the
+ring frequency of the later rail margin run), with no noise because that
+run gives no noise figure. Two edge rings shift the whole curve so that code 0 or code 63 sits 0.01 clock
+inside 1.5 clocks, and the search must end unflagged with the density within 0.5 +/- 0.06. Two rings beyond
+reach sit 0.1 clock outside, and the search must end at that code with out_of_range raised. Every case also
+checks the reset state, done within 256 clocks, busy and the flag while searching, and the code and flags
+held for 136 clocks after done.
+
+| Corner | Own ring | Edge, code 0 | Edge, code 63 | Beyond, code 0 | Beyond, code 63 |
+|---|---|---|---|---|---|
+| tt | code 38, density 0.516 | code 0, 0.484 | code 60, 0.531 | code 0, 0.398, flagged | code 63, 0.594, flagged |
+| ss_cold | code 51, 0.531 | code 0, 0.492 | code 62, 0.516 | code 0, 0.398, flagged | code 63, 0.602, flagged |
+| ff_hot | code 31, 0.516 | code 0, 0.484 | code 60, 0.539 | code 0, 0.406, flagged | code 63, 0.594, flagged |
+
+Every search took 240 clocks. With the planted fault `sar_decision_inverted` applied to a copy, the same
+bench counted 24 failures: every search ran to the wrong end.
+
+The reset test (`benches/reset_tb.sv`) holds reset with the bitstream unknown and looks at every output,
+and at the co-simulation wrapper's pins, at each clock from the moment reset is asserted. Its cases are reset with the clock
+stopped, a power-up search, resets during the search and after done, a pulse shorter than a clock, and a
+bitstream stuck at 0 and at 1. A Python test applies a patch that leaves the ones counter out of reset, and
+the reset test then counts 720 unknown samples.
+
+The flow script (`benches/flow.py`, `flow/fdsm_cal/`) takes the engine through the kit's stock
+OpenROAD flow (ihp-sg13g2, 1 MHz clock, 5% derate in the SDC) with both library corners repaired. It gives
+185 cells, 2725.2 um^2 of cells in a 13517.6 um^2 die, and then times the routed database in OpenSTA at
+sg13g2_stdcell_slow_1p08V_125C and sg13g2_stdcell_fast_1p32V_m40C. Each corner is timed with two sets of
+parasitics, and the worse slack is reported. The first is the flow's extraction scaled by 1.11 and 0.88,
+the spread of the kit's max and min OpenRCX rules about their nominal. The second is the kit's max and min
+rules themselves, which give 2.7 and 2.1 times the flow's capacitance on this block.
 
 ### Other figures at tt
 
@@ -106,6 +152,9 @@ match the CI run above.
 | ring_alone (fdsm_ring.toml, one 24 us transient of the extracted ring) | 21 s | `signoff run` |
 | softrail_alone (fdsm_softrail.toml, one operating point) | 2 s | `signoff run` |
 | dac_dc (64 operating points and seven IX sweeps) | 14 s on the schematic, 109 s extracted | `signoff sim` and `signoff run` |
+| logic (15 model cases) | 1.8 s | `signoff sim`, no corner |
+| reset (7 cases) | 1.4 s | `signoff sim`, no corner |
+| flow (stock flow on two cores, then OpenSTA) | 180 s of CPU, 129 s wall | `signoff sim`, no corner, empty `HOME` |
 
 These are wall times of single runs with other work sharing the machine, so treat them as rough. The
 CI run on 86845f3 took 3677 s of wall time on 8 cores (276 minutes of CPU), most of it the whole-circuit
