@@ -188,8 +188,11 @@ says so, and the converting circuit still has the fault unless the row names its
    * - DR-26
      - The range flag missed a search that ended at code 63 with density 0.63.
      - low
-     - Not built yet: it comes with the engine's logic bench.
-     - *pending* with the logic bench.
+     - The engine raises ``out_of_range`` with ``done`` for an end at code 0 or 63 whose last count is
+       outside 16 +/- 2.
+     - Engine testbench, with the hold checked at every clock after done, and the ``logic`` bench: at each
+       corner's ring shifted 0.1 clock beyond code 0 or 63 the search ends there flagged, and 0.01 clock
+       inside it ends unflagged.
    * - DR-27
      - Unit copies on VGN left saturation at ff_hot.
      - high
