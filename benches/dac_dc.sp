@@ -7,13 +7,15 @@ Vdd vdd 0 {vdd}
 Vlogic vlogic 0 {vdd}
 Iref iref 0 1u
 
-* Code bits through kit buffers, all low until the sweep sets them
-Vb0 b0 0 0
-Vb1 b1 0 0
-Vb2 b2 0 0
-Vb3 b3 0 0
-Vb4 b4 0 0
-Vb5 b5 0 0
+* Code bits through kit buffers, decoded from one code source so that a DC sweep steps every code
+* The sweep starts each point from the last one.
+Vcode code 0 0
+Bb0 b0 0 V = {vdd}*(floor(V(code)+0.5) - 2*floor((V(code)+0.5)/2))
+Bb1 b1 0 V = {vdd}*(floor((V(code)+0.5)/2) - 2*floor((V(code)+0.5)/4))
+Bb2 b2 0 V = {vdd}*(floor((V(code)+0.5)/4) - 2*floor((V(code)+0.5)/8))
+Bb3 b3 0 V = {vdd}*(floor((V(code)+0.5)/8) - 2*floor((V(code)+0.5)/16))
+Bb4 b4 0 V = {vdd}*(floor((V(code)+0.5)/16) - 2*floor((V(code)+0.5)/32))
+Bb5 b5 0 V = {vdd}*(floor((V(code)+0.5)/32) - 2*floor((V(code)+0.5)/64))
 Xbuf0 d0 b0 vlogic 0 sg13g2_buf_1
 Xbuf1 d1 b1 vlogic 0 sg13g2_buf_1
 Xbuf2 d2 b2 vlogic 0 sg13g2_buf_1
@@ -26,6 +28,10 @@ Xdac iref vbp ix d0 d1 d2 d3 d4 d5 vdd 0 fdsm_dac
 * IX held where the transconductor puts it at mid-scale
 Vix ix 0 0.39
 
+* Leak 1 pA/V from every node to ground, because without it Newton on the extracted array creeps
+* at a few hundred iterations a point and every code falls back to gmin stepping.
+.option rshunt=1e12
+
 * Start Newton near the diode's level, because from zero the 1 uA sink drives IREF
 * to a spurious solution more than a hundred volts below ground.
 .nodeset v(iref)=0.6 v(vbp)=0.6
@@ -35,33 +41,14 @@ set num_threads=1
 save i(Vix) v(vlogic)
 
 * Keep results in the constants plot, because each analysis gets its own plot
-let high = 0
 let idac = vector(64)
 let base = 0
 let sat_margin_mv = 0
 
-* Read the logic level
-op
-let const.high = v(vlogic)
-destroy all
-
 * Step through every code
-let code = 0
-while code < 64
-  let rest = code
-  let bit = 0
-  while bit < 6
-    let level = high*(rest - 2*floor(rest/2))
-    let rest = floor(rest/2)
-    alter vb$&bit dc = $&level
-    let bit = bit + 1
-  end
-  op
-  let const.idac[code] = i(Vix)
-  destroy all
-  let code = code + 1
-end
-echo "all 64 codes done"
+dc Vcode 0 63 1
+let const.idac = i(Vix)
+destroy all
 
 * Full scale, steps and carry
 let i0_ua = idac[0]*1e6
@@ -79,12 +66,7 @@ print i0_ua lsb_na dnl_worst_lsb step_min_lsb carry_31_32_lsb bit5_lsb
 * still gives 99% of its current at 0.3 V. The margin is the edge's distance above 0.5 V, and
 * it counts the steering switch's drop as well. A source's current only falls as IX rises,
 * so the number of points above 99% gives the edge in 1 mV steps.
-alter vb0 dc = 0
-alter vb1 dc = 0
-alter vb2 dc = 0
-alter vb3 dc = 0
-alter vb4 dc = 0
-alter vb5 dc = 0
+alter Vcode dc = 0
 dc Vix 0.3 1 1m
 let const.base = i(Vix)
 let inside = i(Vix) ge 0.99*const.base[0]
@@ -94,7 +76,8 @@ echo "I0 edge at $&edge V"
 destroy all
 let bit = 0
 while bit < 6
-  alter vb$&bit dc = $&high
+  let weight = 2^bit
+  alter Vcode dc = $&weight
   dc Vix 0.3 1 1m
   let source = i(Vix) - const.base
   let inside = source ge 0.99*source[0]
@@ -103,7 +86,6 @@ while bit < 6
     let const.sat_margin_mv = (edge - 0.5)*1000
   end
   echo "bit $&bit edge at $&edge V"
-  alter vb$&bit dc = 0
   destroy all
   let bit = bit + 1
 end
