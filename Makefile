@@ -51,10 +51,20 @@ doc/plots/%_layout.png: build/gds/%.gds layout/plot.py
 	mkdir -p $(dir $@)
 	$(PYTHON) layout/plot.py $< $* $@
 
-# Judge every configuration in signoff/
+# Judge every configuration in signoff/, side by side, each with its own log
+CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 signoff: deps $(COSIM) layout
-	@set -e; for config in $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml)); do \
-	    echo "signoff run $$config"; signoff run $$config; done
+	@mkdir -p build/logs; set -e; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); echo "signoff run $$config (log in build/logs/$$name.log)"; \
+	    ( signoff run $$config > build/logs/$$name.log 2>&1 && echo 0 > build/logs/$$name.rc || echo $$? > build/logs/$$name.rc; \
+	      echo "finished signoff run $$config" ) & \
+	done; wait; status=0; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); echo; echo "== signoff run $$config"; cat build/logs/$$name.log; \
+	    rc=$$(cat build/logs/$$name.rc 2>/dev/null || echo missing); \
+	    if [ "$$rc" != 0 ]; then echo "signoff run $$config ended with status $$rc"; status=1; fi; \
+	done; exit $$status
 
 # Run one bench at one corner while designing (make sim BENCH=fold CORNER=ss_cold)
 sim: deps $(COSIM)

@@ -104,6 +104,15 @@ control half and a pass half, and the loop bench opens it at X.
 **Results lost between analyses.** A ``let`` vector made in one analysis's plot is gone after the next
 ``tran``, so the fold bench printed nothing for code 0. Each result is now printed as soon as it is made.
 
+**Extracted DAC crawling to each operating point.** On the extracted DAC (567 unit fingers, one floating
+metal piece that the extraction ties down through 1e15 Ohm) Newton crept towards each point at several
+hundred iterations and fell back to gmin stepping at nearly every code, so `dac_dc` took more than 30
+minutes a corner and timed out in CI. The bench now steps the code in one DC sweep of a decoded code
+source and sets `rshunt=1e12`, a 1 pA/V leak at every node, which is under 1e-4 LSB on the smallest
+source. One IX sweep of 11 points then took 4163 Newton iterations in all where it had taken 11377, and
+the whole bench ran in 620 s of CPU at tt (standalone ngspice on the run folder's deck), with bit 5 at
+32.0005 LSB and I0 at 1.9583 uA against 1.9594 uA on the schematic.
+
 ## Level shifter, counter and engine
 
 **Kit flops stall the transient.** Every deck with the kit's flops stopped at a random time with "timestep
