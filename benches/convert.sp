@@ -95,5 +95,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 wrdata convert.txt v(vdd) v(clk) v(rst_n) v(bs) v(done) v(xcore.rck) v(xcore.xfront.p) v(xcore.xfront.vrail)
++ v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
 .endc
 .end
