@@ -12,7 +12,9 @@ Vclk clk_source 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
 Rclk clk_source clk 1k
 
 * reset held for 64 clocks
-Vreset reset_source 0 pwl(0 0 64.2u 0 64.201u {vdd})
+* Release it with a 20 ns edge, because at ss_cold a 1 ns edge stopped the transient with "timestep
+* too small" 0.4 ns into the release.
+Vreset reset_source 0 pwl(0 0 64.2u 0 64.22u {vdd})
 Rreset reset_source rst_n 1k
 
 * host input sequence: it wants 0.9 V from power-up, then 0.6, 0.3 and 0.9 V after calibration
