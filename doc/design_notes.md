@@ -113,6 +113,11 @@ source. One IX sweep of 11 points then took 4163 Newton iterations in all where 
 the whole bench ran in 620 s of CPU at tt (standalone ngspice on the run folder's deck), with bit 5 at
 32.0005 LSB and I0 at 1.9583 uA against 1.9594 uA on the schematic.
 
+**Whole-circuit deck stopping at reset release.** At ss_cold the deck stopped with "timestep too small"
+0.4 ns into the reset release, whose source rose in 1 ns through 1 kOhm. With a 20 ns or a 100 ns edge,
+two scratch copies of the ss_cold deck (to 70 us, 457 s and 449 s of CPU) ran through the release and six
+clocks beyond it, so the deck now releases reset in 20 ns, a normal edge for a host's reset line.
+
 ## Level shifter, counter and engine
 
 **Kit flops stall the transient.** Every deck with the kit's flops stopped at a random time with "timestep
