@@ -248,9 +248,14 @@ clocked for the first time. gmin, trapezoidal integration, xtrtol=3 and the defa
 (64.7 to 104.6 us). A scratch deck with reset released at 4.2 us reproduces it in 75 s of CPU. Not fixed.
 
 **Noise bench check after the new bias chain.** With the ring's new bias chain copied into the noise bench,
-its summed gain from VIN reads 0.90 at tt (trimmed code 39, extracted blocks), outside the bench's 10%
-check, so the bench stops. The slopes came from short ring transients (d ln f/d ln I 0.88) and the sum
-from the bench's copies, and the two no longer agree. Not fixed.
+its summed gain from VIN read 0.90 at tt (trimmed code 39, extracted blocks), outside the bench's 10%
+check, so the bench stopped. The ring's slope per unit current had been taken against a 0.6u/8u starver
+on VGN, whose current rises 0.400 per volt of input in logarithm, while the copies that the sum weighs
+rise only 0.359 per volt through the eight-segment copy and the two diodes. The bench now takes the copies'
+own currents at each ring case's input and measured rail, and solves the two pairs of cases for the slope
+per unit current (0.983 at tt) and the slope per volt of rail at a fixed current. The gain then reads
+1.000 and the estimate 599.6 uVrms (``noise``, tt, code 39, extracted blocks). The VGN starver and the ring stand-in on the rail are gone, because the converter contains
+neither, and the starver copies' drains follow half the rail.
 
 ## Second circuit (steered ring, unit copies, regulated soft rail)
 
