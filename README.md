@@ -89,7 +89,7 @@ match the CI run above.
 | RCK rising edges per ring cycle, at 0.3, 0.6 and 0.9 V | 1.0000 each | `convert` |
 | Ring headroom at 0.9 V | 465 mV | `loop` |
 | VRAIL - V_D - abs(Vtp) | 45 mV | `loop` |
-| Relative flicker noise of M2 with one starver | 135 ppm rms, 1 Hz to 1 kHz | `noise` |
+| Relative noise of the ring starvers' mean current, every control-path device | 209 ppm rms at tt, 1 Hz to 1 kHz | `noise`, `signoff sim` after the CI run |
 
 ### CPU time of each bench (one corner, one core)
 
@@ -99,7 +99,7 @@ match the CI run above.
 | fold (two short transients; 16 seeds in the row) | 60 to 85 s a seed | `signoff sim`, ss_cold |
 | swing (trim search and two levels) | about 5 minutes | `signoff sim`, ff_hot |
 | linearity (trim search and 11 levels) | about 11 minutes | `signoff sim`, tt |
-| noise (trim, four short transients and one .noise) | about 15 minutes | `signoff sim`, tt |
+| noise (trim, four short transients, five operating points and the .noise runs) | 14 minutes at tt, 18.5 at ss_cold, 12 at ff_hot | `signoff sim` |
 | startup (80 us) | about 6 minutes | `signoff sim`, ss_cold |
 | loop (trim, .ac of the FVF loop, 42 us rail transient) | about 16 minutes | `signoff sim`, ss_cold |
 | gm_margin (fdsm_gm.toml, eight DC sweeps) | 5 s | `signoff run` |

@@ -251,11 +251,21 @@ clocked for the first time. gmin, trapezoidal integration, xtrtol=3 and the defa
 its summed gain from VIN read 0.90 at tt (trimmed code 39, extracted blocks), outside the bench's 10%
 check, so the bench stopped. The ring's slope per unit current had been taken against a 0.6u/8u starver
 on VGN, whose current rises 0.400 per volt of input in logarithm, while the copies that the sum weighs
-rise only 0.359 per volt through the eight-segment copy and the two diodes. The bench now takes the copies'
-own currents at each ring case's input and measured rail, and solves the two pairs of cases for the slope
-per unit current (0.983 at tt) and the slope per volt of rail at a fixed current. The gain then reads
-1.000 and the estimate 599.6 uVrms (``noise``, tt, code 39, extracted blocks). The VGN starver and the ring stand-in on the rail are gone, because the converter contains
-neither, and the starver copies' drains follow half the rail.
+rise only 0.354 and 0.364 per volt through the eight-segment copy and the two diodes (scratch .ac of the
+bench's sum deck, tt). The bench now takes the copies' own currents at each ring case's input and
+measured rail, and solves the two pairs of cases for the slope per unit current and the slope per volt
+of rail at a fixed current. The VGN starver and the ring stand-in on the rail are gone, because the
+converter contains neither, and the starver copies' drains follow half the rail.
+
+| Corner | Code | d ln f/d ln I | Gain | Estimate (uVrms) |
+|---|---|---|---|---|
+| tt | 39 | 0.983 | 1.000 | 599.6 |
+| ss_cold | 55 | 0.927 | 1.000 | 716.1 |
+| ff_hot | 31 | 1.022 | 1.001 | 510.4 |
+
+These come from the ``noise`` bench (`signoff sim`, extracted gm, soft rail and ring). The PMOS starve
+diode alone takes 53 to 60% of the noise power, the PMOS starvers and the diode's PMOS copy about 15%
+each.
 
 ## Second circuit (steered ring, unit copies, regulated soft rail)
 
