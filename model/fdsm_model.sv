@@ -11,6 +11,11 @@ module fdsm_model (
 
   localparam int MAX_POINTS = 64;
 
+  // Flicker sections, one pole a decade from 0.1 Hz to 10 kHz
+  localparam int SECTIONS = 6;
+  localparam real LOWEST_POLE_HZ = 0.1;
+  localparam real TWO_PI = 6.283185307179586;
+
   // Parameters of one corner, read from the file named by +model=FILE
   real fclk_hz;
   int code_fit;
@@ -19,7 +24,13 @@ module fdsm_model (
   real point_vin[MAX_POINTS];
   real point_hz[MAX_POINTS];
   real white_hz2;
+  real flicker_hz2;
   int seed;
+
+  // Flicker state: pole factor, drive and output of each section
+  real pole[SECTIONS];
+  real drive[SECTIONS];
+  real flicker[SECTIONS];
 
   real phase;
   real frequency_hz;
@@ -27,9 +38,10 @@ module fdsm_model (
   logic r1;
   logic r2;
 
-  // Read the corner's file
+  // Read the corner's file; blank lines and lines that start with # are skipped
   initial begin
     string path;
+    string line;
     string key;
     int file;
     int fields;
@@ -38,26 +50,31 @@ module fdsm_model (
 
     points = 0;
     white_hz2 = 0.0;
+    flicker_hz2 = 0.0;
     seed = 1;
     if (!$value$plusargs("model=%s", path)) $fatal(1, "fdsm_model: no +model=FILE");
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "fdsm_model: cannot open %s", path);
-    while (!$feof(file)) begin
-      fields = $fscanf(file, "%s", key);
-      if (fields != 1) break;
+    while ($fgets(line, file) > 0) begin
+      key = "";
+      fields = $sscanf(line, "%s", key);
+      if (fields != 1 || key.len() == 0 || key.substr(0, 0) == "#") continue;
       if (key == "point") begin
-        fields = $fscanf(file, "%f %f", value, other);
-        if (fields != 2 || points == MAX_POINTS) $fatal(1, "fdsm_model: bad point in %s", path);
+        fields = $sscanf(line, "%s %f %f", key, value, other);
+        if (fields != 3 || points == MAX_POINTS) $fatal(1, "fdsm_model: bad point in %s", path);
+        if (points > 0 && value <= point_vin[points - 1])
+          $fatal(1, "fdsm_model: points out of order in %s", path);
         point_vin[points] = value;
         point_hz[points] = other;
         points++;
       end else begin
-        fields = $fscanf(file, "%f", value);
-        if (fields != 1) $fatal(1, "fdsm_model: no value for %s in %s", key, path);
+        fields = $sscanf(line, "%s %f", key, value);
+        if (fields != 2) $fatal(1, "fdsm_model: no value for %s in %s", key, path);
         if (key == "fclk_hz") fclk_hz = value;
         else if (key == "code_fit") code_fit = $rtoi(value);
         else if (key == "step_hz") step_hz = value;
         else if (key == "white_hz2") white_hz2 = value;
+        else if (key == "flicker_hz2") flicker_hz2 = value;
         else if (key == "seed") seed = $rtoi(value);
         else $fatal(1, "fdsm_model: unknown key %s in %s", key, path);
       end
@@ -65,6 +82,16 @@ module fdsm_model (
     $fclose(file);
     if (points < 2) $fatal(1, "fdsm_model: fewer than two curve points in %s", path);
     if (fclk_hz <= 0.0) $fatal(1, "fdsm_model: no fclk_hz in %s", path);
+    if (white_hz2 < 0.0 || flicker_hz2 < 0.0) $fatal(1, "fdsm_model: negative noise in %s", path);
+
+    // Size the flicker sections
+    // A section with pole fp and variance v has the one-sided density (2 v / (pi fp)) / (1 + (f/fp)^2).
+    // With one pole a decade and v = K ln 10, the sum follows K/f within 0.3 dB from 1 Hz to 1 kHz.
+    for (int k = 0; k < SECTIONS; k++) begin
+      pole[k] = $exp(-TWO_PI * LOWEST_POLE_HZ * (10.0 ** k) / fclk_hz);
+      drive[k] = $sqrt(flicker_hz2 * $ln(10.0) * (1.0 - pole[k] * pole[k]));
+      flicker[k] = $sqrt(flicker_hz2 * $ln(10.0)) * normal();
+    end
   end
 
   // Interpolate the curve at the fit code, then shift by the DAC step
@@ -84,7 +111,18 @@ module fdsm_model (
     real u2;
     u1 = ($itor($unsigned($random(seed)) % 32'd16777216) + 0.5) / 16777216.0;
     u2 = ($itor($unsigned($random(seed)) % 32'd16777216) + 0.5) / 16777216.0;
-    return $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
+    return $sqrt(-2.0 * $ln(u1)) * $cos(TWO_PI * u2);
+  endfunction
+
+  // Step every flicker section by one clock and sum them
+  function automatic real flicker_hz();
+    real sum;
+    sum = 0.0;
+    for (int k = 0; k < SECTIONS; k++) begin
+      flicker[k] = pole[k] * flicker[k] + drive[k] * normal();
+      sum += flicker[k];
+    end
+    return sum;
   endfunction
 
   // Advance the ring phase by one clock, then toggle, register and XOR
@@ -96,7 +134,7 @@ module fdsm_model (
       r1 <= 1'b0;
       r2 <= 1'b0;
     end else begin
-      frequency_hz = ring_hz(vin, code) + $sqrt(white_hz2 * fclk_hz / 2.0) * normal();
+      frequency_hz = ring_hz(vin, code) + $sqrt(white_hz2 * fclk_hz / 2.0) * normal() + flicker_hz();
       r1 <= toggle;
       r2 <= r1;
       phase <= phase + frequency_hz / fclk_hz;
