@@ -11,7 +11,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all convert test pytest signoff deps sim crossings layout plots clean
+.PHONY: all convert test pytest signoff deps sim crossings long layout plots clean
 
 # Run the whole circuit at typical: calibrate, then convert 0.3, 0.6 and 0.9 V
 all: convert
@@ -74,6 +74,12 @@ crossings: deps
 	  for corner in ss_cold_passives_bcs ff_hot_passives_wcs; do \
 	    signoff sim $(CROSS) swing --corner $$corner --out build/crossings/swing_$$corner; done \
 	) 2>&1 | tee build/crossings.log
+
+# Take a long transistor record of the converter at one corner and measure its SNDR, outside CI.
+# The default length is the SNDR measurement's minimum, which takes days of CPU (see the README).
+LONG_CLOCKS ?= 256000
+long: deps layout
+	LONG_CLOCKS=$(LONG_CLOCKS) signoff sim $(CONFIG) long --corner $(CORNER) --out build/long_$(CORNER)
 
 clean:
 	rm -rf build spec
