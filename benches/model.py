@@ -28,6 +28,9 @@ SAMPLES = 2 ** 20
 # Each check level's density is counted over this many clocks, so the count resolves 1e-5 clk
 DC_SAMPLES = 2 ** 17
 SEED = 1
+# The levels rise in steps of 0.06 V or less, so each waits 3 us instead of the 8 us that a 0.6 V step
+# needs. The window check in front.frequencies still refuses a level that has not settled.
+STEPS = dict(front.LEVELS, settle_us=3.0)
 SOURCES = [ROOT / "model/fdsm_model.sv", ROOT / "model/fdsm_sine_tb.sv"]
 
 
@@ -99,7 +102,7 @@ def main():
 
     # Take the fit and check levels in one transient
     levels = np.array(sorted(np.concatenate((FIT_LEVELS, CHECK_LEVELS))))
-    clk = dict(zip(levels, front.frequencies(code, levels, "levels")))
+    clk = dict(zip(levels, front.frequencies(code, levels, "levels", STEPS)))
     curve = np.array([clk[level] for level in FIT_LEVELS])
     ring = np.array([clk[level] for level in CHECK_LEVELS])
     swing = curve[-1] - curve[0]
@@ -108,47 +111,54 @@ def main():
         print(f"model: fit point {level:.2f} V gives {value:.5f} clk")
     print(f"model: swing {swing:.4f} clk, INL {fit.inl_pct(FIT_LEVELS, curve):.4f} % of span")
 
-    # Refer the noise bench's estimate to the ring frequency and fit its parts
-    frequency, density = noise_estimate(folder, code)
-    psd_hz2 = (density * slope_hz_per_v) ** 2
-    white_hz2, flicker_hz2, misfit_db = modelfit.fit_noise(frequency, psd_hz2)
-    vin_uvrms = 1e6 * np.sqrt(modelfit.band_power(frequency, density ** 2))
-    print(f"model: noise spectrum {vin_uvrms:.1f} uVrms at the input from 1 Hz to 1 kHz, "
-          f"slope {slope_hz_per_v / 1e3:.2f} kHz/V")
-    print(f"model: white {white_hz2:.4g} Hz^2/Hz, flicker {flicker_hz2:.4g} Hz^2/Hz at 1 Hz, "
-          f"largest misfit {misfit_db:.2f} dB")
-
-    # Write the corner's parameters
-    params = folder / "model_params.txt"
-    modelfit.write_params(params, f"written by the model bench at corner {corner}", CLOCK_HZ, code,
-                          step_clk * CLOCK_HZ, FIT_LEVELS, curve * CLOCK_HZ, white_hz2, flicker_hz2, SEED)
-    print(f"model: parameters in {params}")
-
     # Build the model's record bench
     image = folder / "fdsm_sine_tb.vvp"
     run(["iverilog", "-g2012", "-Wall", "-o", str(image)] + [str(source) for source in SOURCES],
         folder, "iverilog", timeout=300)
 
-    # Run a -1 dBFS sine through the model
-    cycles = modelfit.coherent_cycles(SAMPLES, TONE_HZ, CLOCK_HZ)
-    print(f"model: {SAMPLES} clocks of a {cycles * CLOCK_HZ / SAMPLES:.2f} Hz sine at -1 dBFS", flush=True)
-    bits = model_record(folder, image, params, code, "sine", SAMPLES, CENTRE, AMPLITUDE, cycles)
-    sndr_db, tone_hz = sndr.sndr_db(bits)
-    print(f"model: tone found at {tone_hz:.2f} Hz")
-
-    # Compare the model with the ring at the check levels
+    # Compare the curve alone with the ring at the check levels
+    curve_params = folder / "model_curve.txt"
+    modelfit.write_params(curve_params, f"curve alone, written by the model bench at corner {corner}", CLOCK_HZ,
+                          code, step_clk * CLOCK_HZ, FIT_LEVELS, curve * CLOCK_HZ, 0.0, 0.0, SEED)
     model_clk = []
     for level in CHECK_LEVELS:
-        bits = model_record(folder, image, params, code, f"level{level:.2f}", DC_SAMPLES, level)
+        bits = model_record(folder, image, curve_params, code, f"level{level:.2f}", DC_SAMPLES, level)
         model_clk.append(2 - bits.bits.mean())
     agree_pct, worst = modelfit.agreement_pct(model_clk, ring, swing)
     for level, model_value, ring_value in zip(CHECK_LEVELS, model_clk, ring):
         print(f"model: {level:.2f} V model {model_value:.5f} clk, ring {ring_value:.5f} clk, "
               f"{100 * (model_value - ring_value) / swing:+.3f} % of swing")
-    print(f"model: worst agreement at {CHECK_LEVELS[worst]:.2f} V")
+    print(f"model: worst agreement at {CHECK_LEVELS[worst]:.2f} V, {agree_pct:.4f} % of swing (model against "
+          f"extracted ring)", flush=True)
 
-    print("model: sndr_db and agree_pct come from the real-number model (agree_pct against the extracted "
-          "front end); the noise is the noise bench's .noise estimate")
+    # Run a -1 dBFS sine through the curve alone
+    cycles = modelfit.coherent_cycles(SAMPLES, TONE_HZ, CLOCK_HZ)
+    print(f"model: {SAMPLES} clocks of a {cycles * CLOCK_HZ / SAMPLES:.2f} Hz sine at -1 dBFS", flush=True)
+    bits = model_record(folder, image, curve_params, code, "sine_curve", SAMPLES, CENTRE, AMPLITUDE, cycles)
+    quiet_db, _ = sndr.sndr_db(bits)
+    print(f"model: SNDR of the curve alone, without noise, {quiet_db:.2f} dB (model)", flush=True)
+
+    # Refer the noise bench's estimate to the ring frequency and fit its parts
+    frequency, density = noise_estimate(folder, code)
+    psd_hz2 = (density * slope_hz_per_v) ** 2
+    white_hz2, flicker_hz2, misfit_db = modelfit.fit_noise(frequency, psd_hz2)
+    vin_uvrms = 1e6 * np.sqrt(modelfit.band_power(frequency, density ** 2))
+    print(f"model: noise {vin_uvrms:.1f} uVrms at the input from 1 Hz to 1 kHz, "
+          f"slope {slope_hz_per_v / 1e3:.2f} kHz/V")
+    print(f"model: white {white_hz2:.4g} Hz^2/Hz, flicker {flicker_hz2:.4g} Hz^2/Hz at 1 Hz, "
+          f"largest misfit {misfit_db:.2f} dB")
+
+    # Write the corner's parameters and run the sine with noise
+    params = folder / "model_params.txt"
+    modelfit.write_params(params, f"written by the model bench at corner {corner}", CLOCK_HZ, code,
+                          step_clk * CLOCK_HZ, FIT_LEVELS, curve * CLOCK_HZ, white_hz2, flicker_hz2, SEED)
+    print(f"model: parameters in {params}")
+    bits = model_record(folder, image, params, code, "sine", SAMPLES, CENTRE, AMPLITUDE, cycles)
+    sndr_db, tone_hz = sndr.sndr_db(bits)
+    print(f"model: tone found at {tone_hz:.2f} Hz")
+
+    print("model: sndr_db and agree_pct come from the real-number model, agree_pct against the extracted "
+          "front end, and the model's noise is the noise bench's .noise estimate")
     print(f"trim_code = {code}")
     print(f"swing_clk = {swing:.5f}")
     print(f"noise_fit_db = {misfit_db:.3f}")
