@@ -24,7 +24,9 @@ says so, and the converting circuit still has the fault unless the row names its
      - high
      - Both edges starved at the control current, ring PMOS wells on VRAIL, droop sized from t0.
      - ``ring_freq`` block bench: d(ln f)/dVRAIL at a fixed current is -1.60 /V at tt (-2.13 expected).
-       Planted fault with the droop copy cut: *pending* (it comes with the model).
+       Planted fault with the droop copy cut (``droop_copy_open``): INL 0.106% against 0.068% of span and
+       the model's SNDR without noise 56.4 against 59.7 dB at tt (``model``), so the fault moves the
+       model's figure but is not caught at tt.
    * - DR-2
      - A shifter driven from two taps 120 degrees apart crowbars and can miss or double RCK edges.
      - high
@@ -183,8 +185,11 @@ says so, and the converting circuit still has the fault unless the row names its
    * - DR-25
      - The SNDR tests could not see distortion, and a short record was accepted.
      - medium
-     - Not built yet: it comes with the model.
-     - *pending* with the model.
+     - The measurement refuses a record with fewer than 256 bins in the band (256,000 clocks at 1 MHz) and
+       fills the tone's bins with the noise density of their neighbours instead of scaling the whole band.
+     - ``tests/test_sndr.py``: a second harmonic at -50 dBc reads 50 +/- 0.5 dB, a shaped-noise case
+       against its own error sequence, eight seeds of 2^18 clocks held to 0.5 dB on their mean, and a
+       2^17-clock record that must fail.
    * - DR-26
      - The range flag missed a search that ended at code 63 with density 0.63.
      - low

@@ -38,8 +38,8 @@ replace their schematics in every bench of `signoff/fdsm.toml`. The DAC is drawn
 but the converter's benches keep its schematic (see Layout). The level shifter and counter are schematics
 with junction areas, and the wiring between blocks is an estimate. Every figure below comes from
 the CI run on commit 86845f3 (the swing at ff_hot from a rerun of that bench after its settle time was
-lengthened). The last column says where each figure comes from. No figure comes from the model, which
-is not built.
+lengthened). The last column says where each figure comes from. The model's figures come from
+single model bench runs on this tree (see Model).
 
 | Row | Limit | tt | ss_cold | ff_hot | From | Status |
 |---|---|---|---|---|---|---|
@@ -55,7 +55,9 @@ is not built.
 | startup (us) | at most 50 | 30.19 | 34.33 | 34.29 | extracted gm, soft rail and ring | row in CI |
 | power (uW) | at most 40 at tt | deck stopped at 72 us in CI | deck stops | 20.77 (not judged) | extracted gm, soft rail and ring | fails at tt |
 | main_tt, main_corners (density error) | at most 0.02 | deck stopped at 72 us in CI | deck stops | 0 | extracted gm, soft rail and ring | main_tt fails, main_corners pending |
-| sndr, model_agreement, logic, reset, flow | | not built | | | | pending |
+| sndr (dB, model) | at least 46 | bench stops (noise gain check 0.90) | not run | not run | model from extracted gm, soft rail and ring | pending |
+| model_agreement (% of swing) | at most 2 | 0.011 | not run | not run | model against extracted gm, soft rail and ring | pending |
+| logic, reset, flow | | not built | | | | pending |
 
 The whole-circuit deck stopped with "timestep too small" a few microseconds after reset release, when
 the toggle flop is first clocked, at ss_cold and, in the CI run on the extracted blocks, at tt as well,
@@ -102,6 +104,7 @@ match the CI run above.
 | noise (trim, four short transients and one .noise) | about 15 minutes | `signoff sim`, tt |
 | startup (80 us) | about 6 minutes | `signoff sim`, ss_cold |
 | loop (trim, .ac of the FVF loop, 42 us rail transient) | about 16 minutes | `signoff sim`, ss_cold |
+| model (trim, 14 levels, the noise bench, three Icarus records) | 1816 s of CPU, the noise bench about half | `signoff sim`, tt |
 | gm_margin (fdsm_gm.toml, eight DC sweeps) | 5 s | `signoff run` |
 | ring_alone (fdsm_ring.toml, one 24 us transient of the extracted ring) | 21 s | `signoff run` |
 | softrail_alone (fdsm_softrail.toml, one operating point) | 2 s | `signoff run` |
@@ -245,6 +248,74 @@ first 50 us at tt, once the deck was given a `.nodeset` on the reference and bia
 Its open faults are in `doc/design_notes.md` (Second circuit): no whole-circuit operating point, three times
 the simulation cost, a stable DC point of the ring, 12 mV short of saturation at ff_hot, and about 34 ppm of
 flicker in the shared current path against 15 ppm.
+
+## Model
+
+The real-number model `model/fdsm_model.sv` advances the ring's phase once a clock by f(vin, code)/fclk
+plus a noise term, and a toggle, two registers and an XOR turn the phase into the bitstream exactly as the
+counter does, so the ones density is 2 - f/fclk. f(vin, code) is the ring frequency interpolated between
+the curve points of the block runs at the fit code, shifted by one DAC step for every code away from it.
+The noise is a seeded white part and a flicker part made of six one-pole sections a decade apart (0.1 Hz to
+10 kHz), which follows K/f within 0.3 dB from 1 Hz to 1 kHz. Every figure comes from a parameter file,
+named by `+model=FILE`, that the model bench writes. Blank lines and lines starting with `#` are skipped,
+and an unknown key, a missing value or curve points out of order stop the simulation.
+
+| Key | Meaning |
+|---|---|
+| fclk_hz | clock frequency (Hz) |
+| code_fit | DAC code at which the curve was taken |
+| step_hz | ring frequency per DAC code (Hz) |
+| point V F | one curve point, input V (V) and ring frequency F (Hz), in rising order |
+| white_hz2 | white frequency noise density (Hz^2/Hz) |
+| flicker_hz2 | flicker frequency noise density at 1 Hz (Hz^2/Hz) |
+| seed | seed of the noise sequence |
+
+The `model` bench (`benches/model.py`) builds the file at every corner from the front end's own runs, as the
+extracted gm, soft rail and ring with the schematic DAC and shifter:
+
+1. The trim search with the engine's rule finds the code, and the DAC step is the slope over the codes
+   that the search met within 4 of it.
+2. One transient steps the input through 11 fit levels (0.30 to 0.90 V in 0.06 V steps) and three check
+   levels (0.33, 0.63 and 0.87 V), which lie halfway between fit points and are not part of the curve.
+3. The noise bench runs at the same code. Where it writes an input-referred spectrum
+   (`noise_spectrum.txt`), the white and flicker parts are fitted to it. Where it writes none, its 1 Hz to
+   1 kHz figure is spread as a pure 1/f density of the same power, and the bench says so. Either way the
+   noise is a .noise estimate, referred to the ring frequency through the curve's slope.
+4. Icarus runs 2^20 clocks of a coherent -1 dBFS sine near 250 Hz about 0.6 V, and `sndr_db` is measured
+   in the 1 kHz band by `fdsm/sndr.py`. Three runs of 2^16 clocks at the check levels give the model's
+   frequency there, and `agree_pct` is the largest difference from the ring, as a share of the full-scale
+   swing.
+
+The SNDR measurement refuses a record with fewer than 256 bins in the band (256,000 clocks at 1 MHz),
+because shorter records scatter by about 1 dB from seed to seed and read high when the tone's bins are
+scaled out of the band.
+
+### Model results
+
+These figures come from single runs of `signoff sim signoff/fdsm.toml model --corner tt` on this tree, with
+the extracted gm, soft rail and ring. The curve-alone lines come from the model with its noise off.
+
+| Figure | tt | tt, droop copy open (planted fault) |
+|---|---|---|
+| Trimmed code, DAC step (clk) | 39, 0.00747 | 43, 0.00723 |
+| Swing, INL of the 11 fit points (extracted ring) | 0.3226 clk, 0.068% of span | 0.3116 clk, 0.106% of span |
+| agree_pct, model against extracted ring at 0.33, 0.63 and 0.87 V | 0.011% of swing | 0.008% of swing |
+| SNDR of the curve alone, 2^20 clocks, -1 dBFS at 250.8 Hz (model) | 59.68 dB | 56.37 dB |
+| sndr_db with the noise bench's estimate (model) | bench stops at the noise stage | bench stops at the noise stage |
+
+The planted fault (`tests/faults/droop_copy_open.patch`, entry `droop_copy_open`) leaves the soft rail's
+droop copy unconnected in the schematic and the layout. It moves the model's SNDR by 3.3 dB at tt through
+the curve, but does not take it below the specification's 46 dB there, so the fault is not caught at tt.
+ss_cold and ff_hot have not been run with the model bench.
+
+At tt the model bench stops at its noise stage, because the noise bench's summed-gain check reads 0.900
+against 1 +/- 0.1 (the noise row's own open item), so `sndr_db` and `agree_pct` are printed in the run's log
+but the run gives signoff no figure. The agreement and the curve-alone SNDR above come from that log.
+
+`make long CORNER=tt` takes a transistor record of the whole converter (front end and counter) at the
+trimmed code with the same sine and measures its SNDR in the 1 kHz band. Its length defaults to the
+measurement's minimum of 256,000 clocks (`LONG_CLOCKS`), which at the front end's rate of several seconds
+of CPU per simulated microsecond takes weeks of one core, so CI does not run it, and it has not been run.
 
 ## Using it
 
