@@ -104,7 +104,7 @@ match the CI run above.
 | noise (trim, four short transients and one .noise) | about 15 minutes | `signoff sim`, tt |
 | startup (80 us) | about 6 minutes | `signoff sim`, ss_cold |
 | loop (trim, .ac of the FVF loop, 42 us rail transient) | about 16 minutes | `signoff sim`, ss_cold |
-| model (trim, 14 levels, the noise bench, three Icarus records) | 1816 s of CPU, the noise bench about half | `signoff sim`, tt |
+| model (trim, 14 levels, the noise bench, three Icarus records) | 1816 s of CPU, about 12 minutes of it in the noise bench | `signoff sim`, tt |
 | gm_margin (fdsm_gm.toml, eight DC sweeps) | 5 s | `signoff run` |
 | ring_alone (fdsm_ring.toml, one 24 us transient of the extracted ring) | 21 s | `signoff run` |
 | softrail_alone (fdsm_softrail.toml, one operating point) | 2 s | `signoff run` |
