@@ -15,7 +15,10 @@ class FitError(ValueError):
 
 
 def read_spectrum(path):
-    """Frequency (Hz) and input-referred density (V/sqrt(Hz)) from a two-column file with # comments."""
+    """Frequency (Hz) and total input-referred density (V/sqrt(Hz)) from the noise bench's spectrum.
+
+    The file has # comments and four columns: frequency, then total, flicker and white density.
+    """
     path = Path(path)
     if not path.is_file():
         raise FitError(f"{path}: no noise spectrum")
@@ -25,12 +28,13 @@ def read_spectrum(path):
         if not line or line.startswith("#"):
             continue
         fields = line.split()
-        if len(fields) != 2:
-            raise FitError(f"{path}:{number}: expected two columns, found {len(fields)}")
+        if len(fields) != 4:
+            raise FitError(f"{path}:{number}: expected four columns, found {len(fields)}")
         try:
-            rows.append((float(fields[0]), float(fields[1])))
+            values = [float(field) for field in fields]
         except ValueError:
             raise FitError(f"{path}:{number}: unparsed line {line!r}") from None
+        rows.append((values[0], values[1]))
     if len(rows) < 4:
         raise FitError(f"{path}: {len(rows)} points, too few for a fit")
     frequency, density = np.array(rows).T

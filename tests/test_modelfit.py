@@ -81,10 +81,17 @@ def test_printed_figure_is_read_once():
 
 def test_garbled_spectrum_fails(tmp_path):
     path = tmp_path / "noise_spectrum.txt"
-    path.write_text("# frequency density\n1 1e-6\n10 3e-7\nten 1e-7\n1000 3e-8\n")
+    path.write_text("# frequency total flicker white\n1 1e-6 1e-6 1e-8\n10 3e-7 3e-7 1e-8\nten 1e-7 1e-7 1e-8\n"
+                    "1000 3e-8 3e-8 1e-8\n")
     with pytest.raises(modelfit.FitError, match="unparsed"):
         modelfit.read_spectrum(path)
-    path.write_text("1 1e-6\n10 3e-7\n100 1e-7\n500 3e-8\n")
+    path.write_text("1 1e-6 1e-6 1e-8\n10 3e-7 3e-7 1e-8\n100 1e-7 1e-7 1e-8\n500 3e-8 3e-8 1e-8\n")
+    with pytest.raises(modelfit.FitError, match="not 1 to 1000 Hz"):
+        modelfit.read_spectrum(path)
+    path.write_text("1 1e-6\n10 3e-7\n100 1e-7\n1000 3e-8\n")
+    with pytest.raises(modelfit.FitError, match="expected four columns"):
+        modelfit.read_spectrum(path)
+    path.write_text("1 1e-6 1e-6 1e-8\n10 3e-7 3e-7 1e-8\n100 1e-7 1e-7 1e-8\n500 3e-8 3e-8 1e-8\n")
     with pytest.raises(modelfit.FitError, match="not 1 to 1000 Hz"):
         modelfit.read_spectrum(path)
     with pytest.raises(modelfit.FitError, match="no noise spectrum"):
