@@ -153,7 +153,7 @@ match the CI run above.
 | gm_margin (fdsm_gm.toml, eight DC sweeps) | 5 s | `signoff run` |
 | ring_alone (fdsm_ring.toml, one 24 us transient of the extracted ring) | 21 s | `signoff run` |
 | softrail_alone (fdsm_softrail.toml, one operating point) | 2 s | `signoff run` |
-| dac_dc (64 operating points and seven IX sweeps) | 14 s on the schematic, 109 s extracted | `signoff sim` and `signoff run` |
+| dac_dc (one DC sweep over 64 codes and seven IX sweeps) | 8 s on the schematic, 620 s extracted (tt) | `signoff sim` and standalone ngspice on its deck |
 | logic (15 model cases) | 1.8 s | `signoff sim`, no corner |
 | reset (7 cases) | 1.4 s | `signoff sim`, no corner |
 | flow (stock flow on two cores, then OpenSTA) | 180 s of CPU, 129 s wall | `signoff sim`, no corner, empty `HOME` |
@@ -253,6 +253,28 @@ about 10 mV to spare, since extraction moves the figure by less than 0.1 mV.
 | VRAIL (V_D) | 0.852 V (0.457 V) at tt, 0.975 V (0.503 V) at ss_cold, 0.720 V (0.410 V) at ff_hot |
 
 The serpentine's contact heads raise V_D and VRAIL by about 2 mV against the schematic.
+
+The DAC fdsm_dac is drawn by the same script as rows of unit fingers (0.155u/10u, nine in series) placed
+by bit around the reference row, with the 12u/10u reference diode and I0 in the middle. Its extracted
+netlist holds 567 unit fingers as separate devices, where the schematic has 54 multi-finger ones, so the
+converter's benches keep the schematic DAC (see `signoff/pending`).
+
+![fdsm_dac layout](doc/plots/fdsm_dac_layout.png)
+
+`signoff run signoff/fdsm_dac.toml` judges the DAC on its own and ended in `SIGNOFF PASS` on commit 445abf4
+(27 minutes of wall time and 52 minutes of CPU with other runs sharing the machine). Its row is the weight
+of bit 5 from `benches/dac_dc.sp` on the extracted array, a step that a unit lost from the array moves by
+a whole LSB.
+
+| Figure (extracted DAC, IX at 0.39 V) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| bit5_weight (31.5 to 32.5 LSB) | 32.0005 | 32.0006 | 32.0004 |
+| I0 (uA) | 1.958 | 1.985 | 1.893 |
+| LSB (nA) | 15.52 | 14.92 | 16.13 |
+| Worst DNL (LSB) | 0.0013 | 0.0011 | 0.0014 |
+| Least saturation margin of I0 and the bits above 0.5 V at IX (mV) | 303 | 96 | 396 |
+
+The area is 16543 um^2 and the wiring adds 1457 fF. The planted fault `dac_bit5_weight` is caught by LVS.
 
 Note that the kit's Magic rules count the area of every MOS gate as poly wiring to the substrate
 (87 aF/um^2), on top of the gate capacitance that the device model already holds. This gives 84 of the
