@@ -11,7 +11,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all convert test pytest signoff deps sim crossings long layout plots clean
+.PHONY: all convert test pytest signoff deps sim crossings long layout plots datasheet-plots clean
 
 # Run the whole circuit at typical: calibrate, then convert 0.3, 0.6 and 0.9 V
 all: convert
@@ -50,6 +50,13 @@ plots: $(patsubst build/gds/%.gds,doc/plots/%_layout.png,$(GDS))
 doc/plots/%_layout.png: build/gds/%.gds layout/plot.py
 	mkdir -p $(dir $@)
 	$(PYTHON) layout/plot.py $< $* $@
+
+# Draw the datasheet's plots from their committed data, outside CI
+DATASHEET_PLOTS := doc/plots/linearity.png doc/plots/calibration.png
+datasheet-plots: $(DATASHEET_PLOTS)
+
+doc/plots/%.png: doc/plots/%.py doc/plots/%.txt $(VENV)/ready
+	$(PYTHON) doc/plots/$*.py plot $@
 
 # Judge every configuration in signoff/, side by side, each with its own log
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))

@@ -408,3 +408,5 @@ make test     # Python and engine tests, then signoff run on every configuration
 runs the shortest benches once at the crossings of the supply, temperature and passives ranges, which CI
 does not run. The design's failures and their fixes are in `doc/design_notes.md`, and the plan's review
 findings with the tests that cover them are in `doc/design_review.rst`.
+
+The datasheet for users of the block is `doc/datasheet.md`.

@@ -1,0 +1,198 @@
+# pulsoft datasheet
+
+pulsoft is a frequency delta-sigma modulator for the diagnostic monitor ADC of an optical transceiver, in
+IHP SG13G2 on sg13_lv devices with one 1.2 V supply. It converts a 0.3 to 0.9 V monitor voltage, seen
+through 10 kOhm, into a 1 MHz bitstream. The target is 46 dB SNDR in a 1 kHz band, which you get by
+filtering and decimating the bitstream in your own logic.
+
+The input current through an rppd resistor sets the control current of a three-stage current-starved
+ring. The ring runs from a soft rail, a regulated PMOS drop that droops as the control current rises and
+so straightens the frequency against the input. A toggle flop counts one ring edge per cycle, and two
+registers and an XOR on your clock flag every clock that holds an odd count. The ring is centred at
+1.5 clocks, so the ones density is 2 - f/fclk and falls as the input rises. A 6-bit PMOS DAC sets the
+centre frequency, and the calibration engine searches it at power-up with the input at mid-scale, so that
+a process or temperature shift cannot carry the ring across a fold.
+
+## Pins
+
+The analog core is the SPICE cell `fdsm_core` (`cells/fdsm_core.spice`).
+
+| Pin | Direction | Domain | Description |
+|---|---|---|---|
+| VIN | input | analog | Monitor voltage, 0.3 to 0.9 V through a 10 kOhm source |
+| IREF | input | analog | Reference current, 1 uA drawn from the pin to VSS by your reference |
+| CLK | input | VDD logic | Sampling clock, 1 MHz |
+| RST_N | input | VDD logic | Active-low reset of the toggle flop and the two registers |
+| D0 to D5 | input | VDD logic | DAC code, D5 the most significant bit, from the engine's `code` through logic buffers |
+| BS | output | VDD logic | Bitstream, one bit per rising edge of CLK |
+| VDD | supply | | 1.2 V supply |
+| VSS | supply | | Ground |
+
+The calibration engine is the SystemVerilog module `fdsm_cal` (`rtl/fdsm_cal.sv`), placed in your
+digital logic on the same clock.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | The converter's CLK |
+| rst_n | input | Asynchronous active-low reset, shared with the core's RST_N |
+| bs | input | The core's BS |
+| code[5:0] | output | DAC code for D0 to D5 |
+| busy | output | High from reset until the search ends, while the input must sit at mid-scale |
+| done | output | High once the search has ended, held until the next reset |
+| out_of_range | output | Raised with done when the search ended at code 0 or 63 off centre |
+
+Drive D0 to D5 through standard-cell buffers. In the testbenches they come from `sg13g2_buf_1` cells on
+the logic supply.
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| Supply VDD | 1.08 to 1.32 V, 1.20 V nominal |
+| Temperature | -40 to 85 C |
+| Input VIN | 0.3 to 0.9 V, mid-scale 0.6 V |
+| Source resistance | 10 kOhm |
+| Clock | 1 MHz (1 ns edges through 1 kOhm in the testbenches) |
+| Reference current IREF | 1 uA |
+| Reset | held 64 clocks after power-up |
+
+Every row is judged at three corners of process, supply and temperature. Passives follow the
+transistors.
+
+| Corner | Process | VDD | Temperature | Resistors, capacitors, HBT |
+|---|---|---|---|---|
+| tt | typical | 1.20 V | 27 C | typical |
+| ss_cold | slow | 1.08 V | -40 C | worst case (high R and C) |
+| ff_hot | fast | 1.32 V | 85 C | best case (low R and C) |
+
+## Characteristics
+
+The transconductor, the soft rail and the ring are simulated from their extracted netlists (capacitance
+only). The DAC, the level shifter and the counter are schematics with junction areas, and the wiring
+between blocks is an estimate. Unless the Run column says otherwise, a figure comes from the CI run on
+commit 86845f3, as in the README. No figure comes from the model.
+
+| Row | Limit | tt | ss_cold | ff_hot | From | Run | Status |
+|---|---|---|---|---|---|---|---|
+| fold_code0, 16 seeds (clk) | 1.0 to 1.5 | 1.177 to 1.220 | 1.123 to 1.163 | 1.209 to 1.254 | extracted | CI | met |
+| fold_code63, 16 seeds (clk) | 1.5 to 2.0 | 1.642 to 1.694 | 1.521 to 1.568 | 1.726 to 1.782 | extracted | CI | met |
+| cal_clocks (clk) | at most 256 | no figure | no figure | 240 | extracted | CI | pending |
+| cal_density | 0.44 to 0.56 | no figure | no figure | 0.516 (code 30) | extracted | CI | pending |
+| swing (clk) | 0.25 to 0.40 | 0.323 (code 39) | 0.258 (code 55) | 0.383 (code 31) | extracted | CI, ff_hot rerun | met |
+| inl (% of span) | at most 0.25 | 0.072 (code 39) | 0.256 (code 55) | 0.182 (code 31) | extracted | CI | pending |
+| noise, .noise estimate (uVrms) | at most 100 | no figure | no figure | 472.5 | extracted | CI | pending |
+| sndr (dB) | at least 46 | not built | not built | not built | model | none | pending |
+| sndr_stretch (dB) | at least 56 | not built | not built | not built | model | none | stretch, gates nothing |
+| power (uW) | at most 40 at tt | no figure | no figure | 20.77 (not judged) | extracted | CI | fails at tt |
+| main_tt (density error) | at most 0.02 | no figure | | | extracted | CI | fails |
+| main_corners (density error) | at most 0.02 | no figure | no figure | 0 | extracted | CI | pending |
+| fvf_stability (deg) | at least 45 | 79.2 | 78.9 | 80.3 | schematic halves of gm, extracted rail and ring | CI | met |
+| rail_stability (deg) | at least 45 | 68.3 | 74.2 | 76.3 | extracted, ring running at code 32 | CI | met |
+| startup (us) | at most 50 | 30.19 | 34.33 | 34.29 | extracted | CI | met |
+| model_agreement (% of swing) | at most 2 | not built | not built | not built | model | none | pending |
+| logic_bench (failures) | 0 | 0 of 105 checks | | | engine RTL and model | single run, c57581d | met |
+| logic_reset (unknown outputs) | 0 | 0 of 2980 samples | | | engine RTL | single run, c57581d | met |
+| flow_violations | 0 | 0 | | | routed engine | single run, c57581d | met |
+| flow_setup_slow, flow_hold_slow (ns) | at least 0 | 797.92, 0.383 | | | routed engine, slow library | single run, c57581d | met |
+| flow_setup_fast, flow_hold_fast (ns) | at least 0 | 799.10, 0.130 | | | routed engine, fast library | single run, c57581d | met |
+
+"Extracted" means the extracted transconductor, soft rail and ring with the schematic DAC, level shifter
+and counter. The logic and flow rows have no process corner and are given under tt. Where a cell says
+"no figure", the whole-circuit deck stopped with "timestep too small" a few microseconds after reset
+release (at 72 us in the CI run at tt), or the noise bench stopped on its summed-gain check (0.90 at tt
+and 0.85 at ss_cold against 1 +/- 0.1). The deck now carries settings that took a scratch copy past the
+stop at tt, but it has not been run to the end on this tree in CI.
+
+The fold rows are taken at the untrimmed end codes. The other frequency rows are taken at the code that
+the trim search finds, given in parentheses. The FVF margin is the worst of codes 0 and 63 at inputs of
+0.3 and 0.9 V, with the loop opened between the transconductor's schematic halves, because a drawn block
+cannot be opened. The rail margin comes from the step response of the rail's per-period average around
+the running ring, converted by the second-order relation. A later single run at the trimmed code gave
+76.3 degrees at ss_cold (code 55).
+
+### Spectrum
+
+The spectrum and SNDR come from the model, whose testbench is not built yet, so no spectrum is shown.
+
+## Calibration and reset
+
+The sequence after power-up is:
+
+1. Hold RST_N and the engine's rst_n low for 64 clocks. The ring starts from the supply ramp and is within
+   1% of its final frequency well inside that time (start-up row). During reset the engine drives code 32,
+   so the ring settles at mid-code, with busy high and done and out_of_range low.
+2. Release reset. The engine searches the code from the most significant bit down. Each of the six steps
+   waits 8 clocks for the ring, the loops and the registers to settle, then counts the ones of BS over
+   32 clocks. The trial bit is kept when the count is above 16 (density above 0.5, ring below 1.5 clocks),
+   because a higher code raises the ring frequency.
+3. After 240 clocks done rises, busy falls, and the code is final. The code and both flags hold until
+   the next reset.
+
+Keep VIN at mid-scale (0.6 V) while busy is high, because the search centres the ring at the input it
+sees. The bitstream is valid for conversion once done is high.
+
+When the search ends at code 0 or 63 and its last count is more than 2 away from 16, out_of_range rises
+with done. The ring is then outside the DAC's reach (stopped, runaway or off centre), and the bitstream
+must not be trusted. Apply reset again to repeat the search.
+
+The calibration trace of the whole circuit at tt is drawn by `doc/plots/calibration.py` from
+`doc/plots/calibration.txt`, the code and bitstream sampled once per clock from the convert testbench's
+waveform. That run has not finished yet, so the trace is not shown here.
+
+## Views delivered
+
+| View | Files | How you make it |
+|---|---|---|
+| Schematics | `cells/*.spice` (`fdsm_core` and its blocks) | hand-written SPICE, no build step |
+| Layout | `build/gds/fdsm_gm.gds`, `fdsm_softrail.gds`, `fdsm_ring.gds`, `fdsm_dac.gds` | `make layout` runs `layout/draw.py` |
+| Calibration engine RTL | `rtl/fdsm_cal.sv`, with `rtl/fdsm_cal_cosim.sv` for ngspice's d_cosim | `make build/cosim/fdsm_cal.vvp` |
+| Engine flow set-up | `flow/fdsm_cal/` (configuration and SDC) | `signoff sim signoff/fdsm.toml flow` routes it into the run folder |
+| Real-number model | `model/fdsm_model.sv` | Icarus, run by the logic testbench |
+
+The GDS files are generated and never committed. The level shifter and the counter have no layout. The
+DAC is drawn and passes its own configuration (`signoff/fdsm_dac.toml`), but the converter's benches use
+its schematic.
+
+| Drawn block | Area | Size | Block row |
+|---|---|---|---|
+| fdsm_gm | 11421 um^2 | 120.1 by 95.1 um | m2_margin 61.5, 111.6 and 9.9 mV at tt, ss_cold and ff_hot (at least 50 mV, fails at ff_hot) |
+| fdsm_ring | 2751 um^2 | 85.6 by 32.1 um | ring_f 1.566, 1.509 and 1.247 MHz (1.2 to 1.65 MHz) |
+| fdsm_softrail | 14603 um^2 | 170.1 by 85.8 um | rail_over_setpoint 394.8, 471.6 and 310.1 mV (300 to 485 mV) |
+
+Each block has no DRC violation and matches its schematic in LVS. These figures come from single
+`signoff run` runs of each block's configuration, as given in the README.
+
+![fdsm_gm layout](plots/fdsm_gm_layout.png)
+
+![fdsm_softrail layout](plots/fdsm_softrail_layout.png)
+
+![fdsm_ring layout](plots/fdsm_ring_layout.png)
+
+![fdsm_dac layout](plots/fdsm_dac_layout.png)
+
+`make plots` draws these pictures from the GDS files.
+
+The engine routes in the kit's stock OpenROAD flow (ihp-sg13g2, 1 MHz clock, 5% derate) to 185 cells,
+2725.2 um^2 of cells in a 13517.6 um^2 die, with no routing violation and positive setup and hold slack at
+the slow and fast libraries (single `signoff sim` run of `flow` on commit c57581d).
+
+The model `model/fdsm_model.sv` runs the ring as a phase accumulator with the toggle flop, the registers
+and the XOR, and reads each corner's curve from a parameter file. So far it serves only the logic
+testbench, with a stand-in curve typed from the CI run's fold and swing rows. Its fit from block runs,
+its SNDR and its agreement with the extracted ring are not built.
+
+## What is not met
+
+Each item below is open and printed by CI as pending, except the power and main_tt rows, which fail.
+
+| Item | Reason |
+|---|---|
+| main_tt, power | The CI run's whole-circuit deck stopped at tt at 72 us, before calibration ended, so neither row has a figure. The deck's new settings have not been run to the end in CI. |
+| cal_clocks, cal_density, main_corners | The whole-circuit deck stops at ss_cold a few microseconds after reset release, when the toggle flop is first clocked. |
+| inl | 0.256% of span at ss_cold, with a bow downwards at the top of the span. More droop makes both outer corners worse. |
+| noise | The small switched starvers of the ring and their diodes dominate (472.5 uVrms at ff_hot). The testbench stops on its gain check at tt and ss_cold. |
+| m2_margin (fdsm_gm) | At ff_hot M2 keeps only 9.9 mV over its saturation voltage at code 63 and 0.9 V. The fix needs a PMOS follower, which only the second circuit has. |
+| sndr, sndr_stretch, model_agreement | The model's testbench and its fit from block runs are not built. |
+| droop_copy_open (planted fault) | It must move the model's SNDR, so it comes with the model. |
+| fdsm_dac layout in the converter | The extracted array's 567 unit fingers would be separate devices in every converter deck, so the benches keep the DAC's schematic. |
+| Datasheet | This document has no model figures and no spectrum yet. |
