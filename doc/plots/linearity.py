@@ -1,5 +1,6 @@
 # Linearity plot
-# Data: the linearity bench at tt, ss_cold and ff_hot, as named in the header of linearity.txt beside this script.
+# Data: signoff sim signoff/fdsm.toml linearity at tt, ss_cold and ff_hot on commit b6bb51b (extracted gm, soft rail
+# and ring), with the ss_cold levels deck rerun on its own after the bench's time-out; see linearity.txt
 
 import argparse
 import sys

@@ -2,8 +2,8 @@
 
 pulsoft is a frequency delta-sigma modulator for the diagnostic monitor ADC of an optical transceiver, in
 IHP SG13G2 on sg13_lv devices with one 1.2 V supply. It converts a 0.3 to 0.9 V monitor voltage, seen
-through 10 kOhm, into a 1 MHz bitstream. The target is 46 dB SNDR in a 1 kHz band, which you get by
-filtering and decimating the bitstream in your own logic.
+through 10 kOhm, into a 1 MHz bitstream. Its main figure is 46 dB SNDR in a 1 kHz band. The block
+delivers the bitstream, and the decimation filter is not part of it.
 
 The input current through an rppd resistor sets the control current of a three-stage current-starved
 ring. The ring runs from a soft rail, a regulated PMOS drop that droops as the control current rises and
@@ -67,10 +67,11 @@ transistors.
 
 ## Characteristics
 
-The transconductor, the soft rail and the ring are simulated from their extracted netlists (capacitance
-only). The DAC, the level shifter and the counter are schematics with junction areas, and the wiring
-between blocks is an estimate. Unless the Run column says otherwise, a figure comes from the CI run on
-commit 86845f3, as in the README. No figure comes from the model.
+Where the From column reads "extracted", the transconductor, the soft rail and the ring are simulated
+from their extracted netlists (capacitance only), while the DAC, the level shifter and the counter are
+schematics with junction areas, and the wiring between blocks is an estimate. Unless the Run column says
+otherwise, a figure comes from the CI run on commit 86845f3, as in the README. No figure comes from the
+model.
 
 | Row | Limit | tt | ss_cold | ff_hot | From | Run | Status |
 |---|---|---|---|---|---|---|---|
@@ -96,8 +97,7 @@ commit 86845f3, as in the README. No figure comes from the model.
 | flow_setup_slow, flow_hold_slow (ns) | at least 0 | 797.92, 0.383 | | | routed engine, slow library | single run, c57581d | met |
 | flow_setup_fast, flow_hold_fast (ns) | at least 0 | 799.10, 0.130 | | | routed engine, fast library | single run, c57581d | met |
 
-"Extracted" means the extracted transconductor, soft rail and ring with the schematic DAC, level shifter
-and counter. The logic and flow rows have no process corner and are given under tt. Where a cell says
+The logic and flow rows have no process corner and are given under tt. Where a cell says
 "no figure", the whole-circuit deck stopped with "timestep too small" a few microseconds after reset
 release (at 72 us in the CI run at tt), or the noise bench stopped on its summed-gain check (0.90 at tt
 and 0.85 at ss_cold against 1 +/- 0.1). The deck now carries settings that took a scratch copy past the
@@ -109,6 +109,29 @@ the trim search finds, given in parentheses. The FVF margin is the worst of code
 cannot be opened. The rail margin comes from the step response of the rail's per-period average around
 the running ring, converted by the second-order relation. A later single run at the trimmed code gave
 76.3 degrees at ss_cold (code 55).
+
+### Frequency against input
+
+![Ring frequency and linearity over the corners](plots/linearity.png)
+
+The plot shows the ring frequency at the trimmed code over the input span, and its deviation from the
+best-fit line, at the three corners. It comes from single runs of the linearity testbench
+(`signoff sim signoff/fdsm.toml linearity --corner C`) on commit b6bb51b, on the extracted transconductor,
+soft rail and ring. At ss_cold that run stopped at its 30-minute time-out during the input levels, so the
+levels deck it had written was run again on its own in ngspice, at the code that its trim search had
+found.
+
+| Corner | Trimmed code | Ring at 0.3 / 0.6 / 0.9 V (clk) | Swing (clk) | INL (% of span) |
+|---|---|---|---|---|
+| tt | 39 | 1.3313 / 1.4930 / 1.6540 | 0.323 | 0.071 |
+| ss_cold | 55 | 1.3653 / 1.4954 / 1.6233 | 0.258 | 0.248 |
+| ff_hot | 31 | 1.3017 / 1.4942 / 1.6847 | 0.383 | 0.195 |
+
+These runs wait 8 us at each level. The CI run on commit 86845f3 waited less, and its INL differs at
+ss_cold (0.256) and ff_hot (0.182). The curve bows downwards at both ends of the span at every corner,
+and at ss_cold the margin to the limit is under 0.01% of span.
+
+`make datasheet-plots` draws the plot again from `doc/plots/linearity.txt`, which holds the figures above.
 
 ### Spectrum
 
