@@ -212,7 +212,7 @@ Each item below is open and printed by CI as pending, except the power and main_
 |---|---|
 | main_tt, power | The CI run's whole-circuit deck stopped at tt at 72 us, before calibration ended, so neither row has a figure. The deck's new settings have not been run to the end in CI. |
 | cal_clocks, cal_density, main_corners | The whole-circuit deck stops at ss_cold a few microseconds after reset release, when the toggle flop is first clocked. |
-| inl | 0.256% of span at ss_cold, with a bow downwards at the top of the span. More droop makes both outer corners worse. |
+| inl | 0.256% of span at ss_cold in the CI run. With the longer settling the ss_cold figure is 0.248%, inside the limit by less than 0.01%, but that testbench run passed its 30-minute time-out. More droop makes both outer corners worse. |
 | noise | The small switched starvers of the ring and their diodes dominate (472.5 uVrms at ff_hot). The testbench stops on its gain check at tt and ss_cold. |
 | m2_margin (fdsm_gm) | At ff_hot M2 keeps only 9.9 mV over its saturation voltage at code 63 and 0.9 V. The fix needs a PMOS follower, which only the second circuit has. |
 | sndr, sndr_stretch, model_agreement | The model's testbench and its fit from block runs are not built. |
