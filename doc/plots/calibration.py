@@ -1,5 +1,5 @@
 # Calibration trace
-# Data: the convert bench's waveform at tt, as named in the header of calibration.txt beside this script.
+# Data: signoff sim signoff/fdsm.toml convert --corner tt on commit 0d872fb (extracted gm, soft rail and ring)
 
 import argparse
 import sys

@@ -1,6 +1,6 @@
 # Linearity plot
-# Data: signoff sim signoff/fdsm.toml linearity at tt, ss_cold and ff_hot on commit b6bb51b (extracted gm, soft rail
-# and ring), with the ss_cold levels deck rerun on its own after the bench's time-out; see linearity.txt
+# Data: signoff sim signoff/fdsm.toml linearity at tt, ss_cold and ff_hot on commit 0d872fb with the bench's table
+# output added (extracted gm, soft rail and ring), the ss_cold levels deck rerun on its own after the time-out
 
 import argparse
 import sys

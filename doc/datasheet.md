@@ -70,38 +70,41 @@ transistors.
 Where the From column reads "extracted", the transconductor, the soft rail and the ring are simulated
 from their extracted netlists (capacitance only), while the DAC, the level shifter and the counter are
 schematics with junction areas, and the wiring between blocks is an estimate. Unless the Run column says
-otherwise, a figure comes from the CI run on commit 86845f3, as in the README. No figure comes from the
-model.
+otherwise, a figure comes from the CI run on commit 86845f3, as in the README. The whole-circuit figures
+at tt come from a single run of `signoff sim signoff/fdsm.toml convert --corner tt` on commit 0d872fb,
+which took 4565 s of CPU. The model's figures come from single runs of its testbench at tt, as in the
+README's Model section.
 
 | Row | Limit | tt | ss_cold | ff_hot | From | Run | Status |
 |---|---|---|---|---|---|---|---|
 | fold_code0, 16 seeds (clk) | 1.0 to 1.5 | 1.177 to 1.220 | 1.123 to 1.163 | 1.209 to 1.254 | extracted | CI | met |
 | fold_code63, 16 seeds (clk) | 1.5 to 2.0 | 1.642 to 1.694 | 1.521 to 1.568 | 1.726 to 1.782 | extracted | CI | met |
-| cal_clocks (clk) | at most 256 | no figure | no figure | 240 | extracted | CI | pending |
-| cal_density | 0.44 to 0.56 | no figure | no figure | 0.516 (code 30) | extracted | CI | pending |
+| cal_clocks (clk) | at most 256 | 240 | no figure | 240 | extracted | tt single run, ff_hot CI | pending |
+| cal_density | 0.44 to 0.56 | 0.516 (code 38) | no figure | 0.516 (code 30) | extracted | tt single run, ff_hot CI | pending |
 | swing (clk) | 0.25 to 0.40 | 0.323 (code 39) | 0.258 (code 55) | 0.383 (code 31) | extracted | CI, ff_hot rerun | met |
 | inl (% of span) | at most 0.25 | 0.072 (code 39) | 0.256 (code 55) | 0.182 (code 31) | extracted | CI | pending |
-| noise, .noise estimate (uVrms) | at most 100 | no figure | no figure | 472.5 | extracted | CI | pending |
-| sndr (dB) | at least 46 | not built | not built | not built | model | none | pending |
-| sndr_stretch (dB) | at least 56 | not built | not built | not built | model | none | stretch, gates nothing |
-| power (uW) | at most 40 at tt | no figure | no figure | 20.77 (not judged) | extracted | CI | fails at tt |
-| main_tt (density error) | at most 0.02 | no figure | | | extracted | CI | fails |
-| main_corners (density error) | at most 0.02 | no figure | no figure | 0 | extracted | CI | pending |
+| noise, .noise estimate (uVrms) | at most 100 | 599.6 (code 39) | 716.1 (code 55) | 510.4 (code 31) | extracted | single runs after the CI run | pending |
+| sndr (dB) | at least 46 | no figure | not run | not run | model | single run | pending |
+| sndr_stretch (dB) | at least 56 | no figure | not run | not run | model | single run | stretch, gates nothing |
+| power (uW) | at most 40 at tt | 18.69 | no figure | 20.77 (not judged) | extracted | tt single run, ff_hot CI | met at tt in the single run, no figure in CI |
+| main_tt (density error) | at most 0.02 | 0 | | | extracted | single run | met in the single run, no figure in CI |
+| main_corners (density error) | at most 0.02 | 0 | no figure | 0 | extracted | tt single run, ff_hot CI | pending |
 | fvf_stability (deg) | at least 45 | 79.2 | 78.9 | 80.3 | schematic halves of gm, extracted rail and ring | CI | met |
 | rail_stability (deg) | at least 45 | 68.3 | 74.2 | 76.3 | extracted, ring running at code 32 | CI | met |
 | startup (us) | at most 50 | 30.19 | 34.33 | 34.29 | extracted | CI | met |
-| model_agreement (% of swing) | at most 2 | not built | not built | not built | model | none | pending |
+| model_agreement (% of swing) | at most 2 | 0.011 (run log only) | not run | not run | model against extracted | single run | pending |
 | logic_bench (failures) | 0 | 0 of 105 checks | | | engine RTL and model | single run, c57581d | met |
 | logic_reset (unknown outputs) | 0 | 0 of 2980 samples | | | engine RTL | single run, c57581d | met |
 | flow_violations | 0 | 0 | | | routed engine | single run, c57581d | met |
 | flow_setup_slow, flow_hold_slow (ns) | at least 0 | 797.92, 0.383 | | | routed engine, slow library | single run, c57581d | met |
 | flow_setup_fast, flow_hold_fast (ns) | at least 0 | 799.10, 0.130 | | | routed engine, fast library | single run, c57581d | met |
 
-The logic and flow rows have no process corner and are given under tt. Where a cell says
-"no figure", the whole-circuit deck stopped with "timestep too small" a few microseconds after reset
-release (at 72 us in the CI run at tt), or the noise bench stopped on its summed-gain check (0.90 at tt
-and 0.85 at ss_cold against 1 +/- 0.1). The deck now carries settings that took a scratch copy past the
-stop at tt, but it has not been run to the end on this tree in CI.
+The logic and flow rows have no process corner and are given under tt. At ss_cold the
+whole-circuit deck stops with "timestep too small" a few microseconds after reset release, when the
+toggle flop is first clocked, so that corner has no whole-circuit figure. In the CI run the deck stopped
+at 72 us at tt as well. It now carries the settings that took the single tt run to its end, and CI has
+not run it since. At tt the model's testbench stopped at its noise stage, before the noise testbench was
+repaired, so it gave no SNDR figure, and its agreement figure stands only in that run's log.
 
 The fold rows are taken at the untrimmed end codes. The other frequency rows are taken at the code that
 the trim search finds, given in parentheses. The FVF margin is the worst of codes 0 and 63 at inputs of
@@ -116,7 +119,7 @@ the running ring, converted by the second-order relation. A later single run at 
 
 The plot shows the ring frequency at the trimmed code over the input span, and its deviation from the
 best-fit line, at the three corners. It comes from single runs of the linearity testbench
-(`signoff sim signoff/fdsm.toml linearity --corner C`) on commit b6bb51b, on the extracted transconductor,
+(`signoff sim signoff/fdsm.toml linearity --corner C`) on commit 0d872fb with the bench's table output added, on the extracted transconductor,
 soft rail and ring. At ss_cold that run stopped at its 30-minute time-out during the input levels, so the
 levels deck it had written was run again on its own in ngspice, at the code that its trim search had
 found.
@@ -135,7 +138,9 @@ and at ss_cold the margin to the limit is under 0.01% of span.
 
 ### Spectrum
 
-The spectrum and SNDR come from the model, whose testbench is not built yet, so no spectrum is shown.
+The spectrum of the model's bitstream (-1 dBFS sine near 250 Hz, 1 kHz band) belongs here and is not
+drawn yet. With its noise off, the model at tt gives 59.68 dB SNDR from the curve alone (2^20 clocks),
+which is not the sndr row's figure because the row counts the noise estimate.
 
 ## Calibration and reset
 
@@ -158,9 +163,14 @@ When the search ends at code 0 or 63 and its last count is more than 2 away from
 with done. The ring is then outside the DAC's reach (stopped, runaway or off centre), and the bitstream
 must not be trusted. Apply reset again to repeat the search.
 
-The calibration trace of the whole circuit at tt is drawn by `doc/plots/calibration.py` from
-`doc/plots/calibration.txt`, the code and bitstream sampled once per clock from the convert testbench's
-waveform. That run has not finished yet, so the trace is not shown here.
+![Calibration trace at tt](plots/calibration.png)
+
+The trace shows the whole circuit at tt from the single convert run on commit 0d872fb (extracted
+transconductor, soft rail and ring, engine RTL in ngspice's d_cosim). The search steps through codes 48,
+40, 36, 38 and 39, and done rises 240 clocks after reset release with code 38 and out_of_range low. The
+lower panel is the ones density over 32 clocks. It reads 0.516 at mid-scale after calibration, then
+follows the input to 0.3 and 0.9 V. `doc/plots/calibration.py` reduced the run's waveform to one sample
+a clock in `doc/plots/calibration.txt`, and `make datasheet-plots` draws the plot from that file.
 
 ## Views delivered
 
@@ -170,7 +180,7 @@ waveform. That run has not finished yet, so the trace is not shown here.
 | Layout | `build/gds/fdsm_gm.gds`, `fdsm_softrail.gds`, `fdsm_ring.gds`, `fdsm_dac.gds` | `make layout` runs `layout/draw.py` |
 | Calibration engine RTL | `rtl/fdsm_cal.sv`, with `rtl/fdsm_cal_cosim.sv` for ngspice's d_cosim | `make build/cosim/fdsm_cal.vvp` |
 | Engine flow set-up | `flow/fdsm_cal/` (configuration and SDC) | `signoff sim signoff/fdsm.toml flow` routes it into the run folder |
-| Real-number model | `model/fdsm_model.sv` | Icarus, run by the logic testbench |
+| Real-number model | `model/fdsm_model.sv`, parameter file written by `benches/model.py` | `signoff sim signoff/fdsm.toml model --corner C` |
 
 The GDS files are generated and never committed. The level shifter and the counter have no layout. The
 DAC is drawn and passes its own configuration (`signoff/fdsm_dac.toml`), but the converter's benches use
@@ -200,22 +210,22 @@ The engine routes in the kit's stock OpenROAD flow (ihp-sg13g2, 1 MHz clock, 5% 
 the slow and fast libraries (single `signoff sim` run of `flow` on commit c57581d).
 
 The model `model/fdsm_model.sv` runs the ring as a phase accumulator with the toggle flop, the registers
-and the XOR, and reads each corner's curve from a parameter file. So far it serves only the logic
-testbench, with a stand-in curve typed from the CI run's fold and swing rows. Its fit from block runs,
-its SNDR and its agreement with the extracted ring are not built.
+and the XOR, and reads each corner's curve, DAC step and noise from a parameter file that the model
+testbench fits to the front end's own runs. Its keys are listed in the README's Model section. The logic
+testbench runs the engine against the same model with stand-in curves.
 
 ## What is not met
 
-Each item below is open and printed by CI as pending, except the power and main_tt rows, which fail.
+Each item below is open and printed by CI as pending, except the power and main_tt rows, which had no figure in the CI run and failed there.
 
 | Item | Reason |
 |---|---|
-| main_tt, power | The CI run's whole-circuit deck stopped at tt at 72 us, before calibration ended, so neither row has a figure. The deck's new settings have not been run to the end in CI. |
+| main_tt, power | Met at tt in the single run on commit 0d872fb (0 and 18.69 uW), but the CI run's deck stopped at 72 us at tt, so CI has no figure yet. |
 | cal_clocks, cal_density, main_corners | The whole-circuit deck stops at ss_cold a few microseconds after reset release, when the toggle flop is first clocked. |
 | inl | 0.256% of span at ss_cold in the CI run. With the longer settling the ss_cold figure is 0.248%, inside the limit by less than 0.01%, but that testbench run passed its 30-minute time-out. More droop makes both outer corners worse. |
-| noise | The small switched starvers of the ring and their diodes dominate (472.5 uVrms at ff_hot). The testbench stops on its gain check at tt and ss_cold. |
+| noise | 510.4 to 716.1 uVrms. The ring's PMOS diode, the small switched starvers and the diode's copy set it. |
 | m2_margin (fdsm_gm) | At ff_hot M2 keeps only 9.9 mV over its saturation voltage at code 63 and 0.9 V. The fix needs a PMOS follower, which only the second circuit has. |
-| sndr, sndr_stretch, model_agreement | The model's testbench and its fit from block runs are not built. |
-| droop_copy_open (planted fault) | It must move the model's SNDR, so it comes with the model. |
+| sndr, sndr_stretch, model_agreement | The model testbench stopped at its noise stage at tt, before the noise testbench's repair, and has not been run at ss_cold and ff_hot. |
+| droop_copy_open (planted fault) | It moves the model's curve-alone SNDR by 3.3 dB at tt but leaves it above 46 dB, so it is not caught there. |
 | fdsm_dac layout in the converter | The extracted array's 567 unit fingers would be separate devices in every converter deck, so the benches keep the DAC's schematic. |
-| Datasheet | This document has no model figures and no spectrum yet. |
+| Datasheet | This document has no SNDR figure and no spectrum yet. |
