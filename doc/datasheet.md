@@ -119,10 +119,11 @@ the running ring, converted by the second-order relation. A later single run at 
 
 The plot shows the ring frequency at the trimmed code over the input span, and its deviation from the
 best-fit line, at the three corners. It comes from single runs of the linearity testbench
-(`signoff sim signoff/fdsm.toml linearity --corner C`) on commit 0d872fb with the bench's table output added, on the extracted transconductor,
-soft rail and ring. At ss_cold that run stopped at its 30-minute time-out during the input levels, so the
-levels deck it had written was run again on its own in ngspice, at the code that its trim search had
-found.
+(`signoff sim signoff/fdsm.toml linearity --corner C`) on commit 0d872fb with the bench's table output
+added, on the extracted transconductor, soft rail and ring. At ss_cold that run stopped at its 30-minute
+time-out during the input levels, so the levels deck it had written was run again on its own in ngspice,
+at the code that its trim search had found. The runs took 1517 s of CPU at tt, 1253 s at ff_hot, and
+359 s for the trim plus 1628 s for the levels at ss_cold, with other simulations sharing the machine.
 
 | Corner | Trimmed code | Ring at 0.3 / 0.6 / 0.9 V (clk) | Swing (clk) | INL (% of span) |
 |---|---|---|---|---|
