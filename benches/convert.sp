@@ -66,7 +66,9 @@ set num_threads=1
 * With xtrtol=4 the deck stopped with "timestep too small" at tt, 8 us after reset release, where the
 * toggle flop is first clocked. xtrtol=3 with gmin=1e-11 carried a scratch copy through 110 us at tt. In
 * reset at ss_cold, code 32, the ring period is 0.086% from its value with reltol=1e-4 and trtol=1.
-option klu method=gear maxord=2 reltol=1e-3 chgtol=1e-16 xtrtol=3 abstol=1e-11 vntol=1e-5 gmin=1e-11
+* At ss_cold the deck also stopped at 183 us, on a ring edge during the search, and rshunt=1e12 (1 pA/V
+* from every node, among them the extracted blocks' floating metal) carried a scratch copy to 260 us.
+option rshunt=1e12 klu method=gear maxord=2 reltol=1e-3 chgtol=1e-16 xtrtol=3 abstol=1e-11 vntol=1e-5 gmin=1e-11
 save v(vdd) v(clk) v(rst_n) v(bs) v(done) v(oor) v(xcore.rck) v(xcore.xfront.p) v(xcore.xfront.vrail)
 + i(vdd) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
 

@@ -116,7 +116,11 @@ the whole bench ran in 620 s of CPU at tt (standalone ngspice on the run folder'
 **Whole-circuit deck stopping at reset release.** At ss_cold the deck stopped with "timestep too small"
 0.4 ns into the reset release, whose source rose in 1 ns through 1 kOhm. With a 20 ns or a 100 ns edge,
 two scratch copies of the ss_cold deck (to 70 us, 457 s and 449 s of CPU) ran through the release and six
-clocks beyond it, so the deck now releases reset in 20 ns, a normal edge for a host's reset line.
+clocks beyond it, so the deck now releases reset in 20 ns, a normal edge for a host's reset line. The full deck then stopped again
+at 183.5 us at ss_cold, on a falling ring edge during the search (1430 s of CPU). Three scratch copies to
+260 us were tried: xtrtol=2 stopped at 209 us, and rshunt=1e12, a 1 pA/V leak from every node that also
+ties down the 54 floating metal pieces of the extracted blocks, ran through in 1939 s with the same search
+codes (32, 48, 56, 52, 54). The deck now takes rshunt=1e12.
 
 ## Level shifter, counter and engine
 
