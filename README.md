@@ -36,39 +36,47 @@ searches it at power-up so that a process or temperature shift cannot carry the 
 The transconductor, the soft rail and the ring are drawn, and their extracted netlists (capacitance only)
 replace their schematics in every bench of `signoff/fdsm.toml`. The DAC is drawn and checked on its own,
 but the converter's benches keep its schematic (see Layout). The level shifter and counter are schematics
-with junction areas, and the wiring between blocks is an estimate. Every figure below comes from
-the CI run on commit 86845f3 (the swing at ff_hot from a rerun of that bench after its settle time was
-lengthened). The last column says where each figure comes from. The model's figures come from
-single model bench runs on this tree (see Model).
+with junction areas, and the wiring between blocks is an estimate, so signoff calls these rows met on the
+schematic. The fold, swing, stability and start-up figures come from the CI run on commit 86845f3. The
+others come from single `signoff sim` runs on later commits, named in the notes below. The model's figures
+come from the model bench (see Model).
 
 | Row | Limit | tt | ss_cold | ff_hot | From | Status |
 |---|---|---|---|---|---|---|
 | fold_code0 (clk, 16 seeds) | 1.0 to 1.5 | 1.177 to 1.220 | 1.123 to 1.163 | 1.209 to 1.254 | extracted gm, soft rail and ring | row in CI |
 | fold_code63 (clk, 16 seeds) | 1.5 to 2.0 | 1.642 to 1.694 | 1.521 to 1.568 | 1.726 to 1.782 | extracted gm, soft rail and ring | row in CI |
-| cal_clocks (clk) | at most 256 | deck stopped at 72 us in CI | deck stops | 240 | extracted gm, soft rail and ring | pending |
-| cal_density | 0.44 to 0.56 | deck stopped at 72 us in CI | deck stops | 0.516 (code 30) | extracted gm, soft rail and ring | pending |
+| cal_clocks (clk) | at most 256 | 240 | deck stopped | 240 | extracted gm, soft rail and ring | pending (ss_cold) |
+| cal_density | 0.44 to 0.56 | 0.516 (code 38) | deck stopped | 0.516 (code 30) | extracted gm, soft rail and ring | pending (ss_cold) |
 | swing (clk) | 0.25 to 0.40 | 0.323 (code 39) | 0.258 (code 55) | 0.383 (code 31) | extracted gm, soft rail and ring | row in CI |
-| inl (% of span) | at most 0.25 | 0.072 (code 39) | 0.256 (code 55) | 0.182 (code 31) | extracted gm, soft rail and ring | pending |
-| noise (uVrms, .noise estimate) | at most 100 | bench stops (gain check 0.90) | bench stops (0.85) | 472.5 | extracted gm, soft rail and ring | pending |
+| inl (% of span) | at most 0.25 | 0.071 (code 39) | 0.248 (code 55) | 0.195 (code 31) | extracted gm, soft rail and ring | row in CI |
+| noise (uVrms, .noise estimate) | at most 100 | 599.6 (code 39) | 716.1 (code 55) | 510.4 (code 31) | extracted gm, soft rail and ring | pending |
 | fvf_stability (deg), codes 0 and 63 | at least 45 | 79.2 | 78.9 | 80.3 | schematic halves of gm, extracted rail and ring | row in CI |
 | rail_stability (deg) | at least 45 | 68.3 | 74.2 | 76.3 | extracted gm, soft rail and ring, running ring at code 32 | row in CI |
 | startup (us) | at most 50 | 30.19 | 34.33 | 34.29 | extracted gm, soft rail and ring | row in CI |
-| power (uW) | at most 40 at tt | deck stopped at 72 us in CI | deck stops | 20.77 (not judged) | extracted gm, soft rail and ring | fails at tt |
-| main_tt, main_corners (density error) | at most 0.02 | deck stopped at 72 us in CI | deck stops | 0 | extracted gm, soft rail and ring | main_tt fails, main_corners pending |
-| sndr (dB, model) | at least 46 | model bench stopped at the noise stage, before the noise bench's repair | not run | not run | model from extracted gm, soft rail and ring | pending |
-| model_agreement (% of swing) | at most 2 | 0.011 (in the log of the stopped run) | not run | not run | model against extracted gm, soft rail and ring | pending |
+| power (uW) | at most 40 at tt | 18.69 | | 20.77 (not judged) | extracted gm, soft rail and ring | row in CI |
+| main_tt, main_corners (density error) | at most 0.02 | 0 | deck stopped | 0 | extracted gm, soft rail and ring | main_tt in CI, main_corners pending |
+| sndr (dB, model) | at least 46 | 49.10 (code 39) | not run | not run | model from extracted gm, soft rail and ring | pending |
+| model_agreement (% of swing) | at most 2 | 0.011 | not run | not run | model against extracted gm, soft rail and ring | pending |
 
-The whole-circuit deck stopped with "timestep too small" a few microseconds after reset release, when
-the toggle flop is first clocked, at ss_cold and, in the CI run on the extracted blocks, at tt as well,
-so the met rows main_tt and power had no figure there and that run failed. The deck now takes
-xtrtol=3 and gmin=1e-11, which carried a scratch copy past the stop at tt, but it has not been run to the
-end on this tree (see `doc/design_notes.md`). The
-rail margin is the step response of the rail's per-period average around the running ring, converted by
+The whole-circuit figures at tt come from `signoff sim signoff/fdsm.toml convert --corner tt` on commit
+0d872fb (4565 s of CPU): the search went 32, 48, 40, 36, 38, 39 and ended at code 38 after 240 clocks, and
+the densities at 0.3, 0.6 and 0.9 V were 0.688, 0.516 and 0.344 with no density error. At ss_cold the deck
+stopped with "timestep too small", first at the reset release and then at 183.5 us during the search. The
+deck now releases reset in 20 ns and sets rshunt=1e12, which carried a scratch copy at ss_cold to 260 us,
+but the full deck has not run to the end at ss_cold on this tree (see `doc/design_notes.md`). The ff_hot
+figures are from the CI run on 86845f3.
+
+The linearity figures come from `signoff sim signoff/fdsm.toml linearity` on commit 0d872fb. At ss_cold
+that run reached signoff's default time-out of 30 minutes with the machine shared, and 0.248 comes from
+its own levels deck rerun in ngspice with the same checks. The bench now has 90 minutes. The noise figures
+come from `signoff sim signoff/fdsm.toml noise` on commit 478eee9.
+
+The rail margin is the step response of the rail's per-period average around the running ring, converted by
 the second-order relation. In the CI run it was taken at code 32 rather than at the calibrated codes
 (39, 55 and 31). The loop bench now trims first, and at ss_cold (code 55, ring at 1.495 MHz) it gives
-76.3 degrees (single `signoff sim` run after the CI run). The FVF margin is the worst of codes 0 and 63 at inputs 0.3 and 0.9 V, with
-the loop opened between the transconductor's schematic halves, because a drawn block cannot be opened.
-The CI run's own figures are printed in its log by `signoff run signoff/fdsm.toml`.
+76.3 degrees (single `signoff sim` run after the CI run). The FVF margin is the worst of codes 0 and 63 at
+inputs 0.3 and 0.9 V, with the loop opened between the transconductor's schematic halves, because a drawn
+block cannot be opened.
 
 ### Calibration engine
 
@@ -371,16 +379,18 @@ the extracted gm, soft rail and ring. The curve-alone lines come from the model 
 | Swing, INL of the 11 fit points (extracted ring) | 0.3226 clk, 0.068% of span | 0.3116 clk, 0.106% of span |
 | agree_pct, model against extracted ring at 0.33, 0.63 and 0.87 V | 0.011% of swing | 0.008% of swing |
 | SNDR of the curve alone, 2^20 clocks, -1 dBFS at 250.8 Hz (model) | 59.68 dB | 56.37 dB |
-| sndr_db with the noise bench's estimate (model) | bench stops at the noise stage | bench stops at the noise stage |
+| sndr_db with the noise bench's estimate, 599.6 uVrms (model) | 49.10 dB | not run |
 
 The planted fault (`tests/faults/droop_copy_open.patch`, entry `droop_copy_open`) leaves the soft rail's
 droop copy unconnected in the schematic and the layout. It moves the model's SNDR by 3.3 dB at tt through
 the curve, but does not take it below the specification's 46 dB there, so the fault is not caught at tt.
 ss_cold and ff_hot have not been run with the model bench.
 
-At tt the model bench stops at its noise stage, because the noise bench's summed-gain check reads 0.900
-against 1 +/- 0.1 (the noise row's own open item), so `sndr_db` and `agree_pct` are printed in the run's log
-but the run gives signoff no figure. The agreement and the curve-alone SNDR above come from that log.
+The tt figures come from `signoff sim signoff/fdsm.toml model --corner tt` on commit 2c7b40c, which took
+1868 s of CPU (about 14 minutes of it in the noise bench). The noise bench's spectrum there fits a white
+part of 0.983 Hz^2/Hz and a flicker part of 1.49e4 Hz^2/Hz at 1 Hz at the ring, through a slope of
+537.8 kHz/V. The droop-fault column comes from an earlier run, before the noise bench's repair, so it has
+no sndr_db.
 
 `make long CORNER=tt` takes a transistor record of the whole converter (front end and counter) at the
 trimmed code with the same sine and measures its SNDR in the 1 kHz band. Its length defaults to the
