@@ -52,7 +52,7 @@ doc/plots/%_layout.png: build/gds/%.gds layout/plot.py
 	$(PYTHON) layout/plot.py $< $* $@
 
 # Draw the datasheet's plots from their committed data, outside CI
-DATASHEET_PLOTS := doc/plots/linearity.png doc/plots/calibration.png
+DATASHEET_PLOTS := doc/plots/linearity.png doc/plots/calibration.png doc/plots/spectrum.png
 datasheet-plots: $(DATASHEET_PLOTS)
 
 doc/plots/%.png: doc/plots/%.py doc/plots/%.txt $(VENV)/ready

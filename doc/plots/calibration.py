@@ -45,7 +45,7 @@ def reduce(wave, source):
     cal_clocks = int(np.count_nonzero((edges > release[0]) & (edges <= done[0])))
     print(f"calibration: {len(edges)} clock edges, done {cal_clocks} clocks after reset release")
 
-    lines = ["# Converter signals sampled 50 ns before each rising clock edge (whole circuit at tt)",
+    lines = ["# Converter signals sampled 50 ns before each rising clock edge (whole circuit at tt); written by calibration.py reduce",
              f"# Source: {source}",
              f"# reset_release_us {release[0] * 1e6:.4f}",
              f"# done_us {done[0] * 1e6:.4f}",

@@ -50,7 +50,7 @@ def reduce(runs, source):
     if missing:
         raise ValueError(f"no run for {', '.join(missing)}")
 
-    lines = ["# Ring frequency against input at the trimmed code (clocks of 1 MHz)",
+    lines = ["# Ring frequency against input at the trimmed code (clocks of 1 MHz); written by linearity.py reduce",
              f"# Source: {source}",
              "# corner trim_code input_v clk"]
     for corner in CORNERS:

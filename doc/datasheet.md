@@ -82,17 +82,17 @@ README's Model section.
 | cal_clocks (clk) | at most 256 | 240 | no figure | 240 | extracted | tt single run, ff_hot CI | pending |
 | cal_density | 0.44 to 0.56 | 0.516 (code 38) | no figure | 0.516 (code 30) | extracted | tt single run, ff_hot CI | pending |
 | swing (clk) | 0.25 to 0.40 | 0.323 (code 39) | 0.258 (code 55) | 0.383 (code 31) | extracted | CI, ff_hot rerun | met |
-| inl (% of span) | at most 0.25 | 0.072 (code 39) | 0.256 (code 55) | 0.182 (code 31) | extracted | CI | pending |
+| inl (% of span) | at most 0.25 | 0.071 (code 39) | 0.248 (code 55) | 0.195 (code 31) | extracted | single runs on 0d872fb, see Frequency against input | met in the single runs |
 | noise, .noise estimate (uVrms) | at most 100 | 599.6 (code 39) | 716.1 (code 55) | 510.4 (code 31) | extracted | single runs after the CI run | pending |
-| sndr (dB) | at least 46 | no figure | not run | not run | model | single run | pending |
-| sndr_stretch (dB) | at least 56 | no figure | not run | not run | model | single run | stretch, gates nothing |
+| sndr (dB) | at least 46 | 49.10 (code 39) | not run | not run | model | single run on 2c7b40c | pending |
+| sndr_stretch (dB) | at least 56 | 49.10 | not run | not run | model | single run on 2c7b40c | stretch, missed |
 | power (uW) | at most 40 at tt | 18.69 | no figure | 20.77 (not judged) | extracted | tt single run, ff_hot CI | met at tt in the single run, no figure in CI |
 | main_tt (density error) | at most 0.02 | 0 | | | extracted | single run | met in the single run, no figure in CI |
 | main_corners (density error) | at most 0.02 | 0 | no figure | 0 | extracted | tt single run, ff_hot CI | pending |
 | fvf_stability (deg) | at least 45 | 79.2 | 78.9 | 80.3 | schematic halves of gm, extracted rail and ring | CI | met |
 | rail_stability (deg) | at least 45 | 68.3 | 74.2 | 76.3 | extracted, ring running at code 32 | CI | met |
 | startup (us) | at most 50 | 30.19 | 34.33 | 34.29 | extracted | CI | met |
-| model_agreement (% of swing) | at most 2 | 0.011 (run log only) | not run | not run | model against extracted | single run | pending |
+| model_agreement (% of swing) | at most 2 | 0.011 | not run | not run | model against extracted | single run on 2c7b40c | met at tt |
 | logic_bench (failures) | 0 | 0 of 105 checks | | | engine RTL and model | single run, c57581d | met |
 | logic_reset (unknown outputs) | 0 | 0 of 2980 samples | | | engine RTL | single run, c57581d | met |
 | flow_violations | 0 | 0 | | | routed engine | single run, c57581d | met |
@@ -103,8 +103,8 @@ The logic and flow rows have no process corner and are given under tt. At ss_col
 whole-circuit deck stops with "timestep too small" a few microseconds after reset release, when the
 toggle flop is first clocked, so that corner has no whole-circuit figure. In the CI run the deck stopped
 at 72 us at tt as well. It now carries the settings that took the single tt run to its end, and CI has
-not run it since. At tt the model's testbench stopped at its noise stage, before the noise testbench was
-repaired, so it gave no SNDR figure, and its agreement figure stands only in that run's log.
+not run it since. The model's figures at tt come from `signoff sim signoff/fdsm.toml model --corner tt` on
+commit 2c7b40c (1868 s of CPU).
 
 The fold rows are taken at the untrimmed end codes. The other frequency rows are taken at the code that
 the trim search finds, given in parentheses. The FVF margin is the worst of codes 0 and 63 at inputs of
@@ -139,9 +139,14 @@ and at ss_cold the margin to the limit is under 0.01% of span.
 
 ### Spectrum
 
-The spectrum of the model's bitstream (-1 dBFS sine near 250 Hz, 1 kHz band) belongs here and is not
-drawn yet. With its noise off, the model at tt gives 59.68 dB SNDR from the curve alone (2^20 clocks),
-which is not the sndr row's figure because the row counts the noise estimate.
+![Model bitstream spectrum at tt](plots/spectrum.png)
+
+The plot shows the spectrum of the model's bitstream for a -1 dBFS sine at 250.8 Hz over 2^20 clocks,
+from the model bench's record at tt (`signoff sim signoff/fdsm.toml model --corner tt` on commit 2c7b40c,
+the model fitted to the extracted transconductor, soft rail and ring). It reads 49.10 dB SNDR in the 1 kHz
+band. The noise floor in the band is the noise bench's flicker estimate, and above the band the
+quantization noise rises at 20 dB a decade. With its noise off, the model gives 59.68 dB from the curve
+alone. `doc/plots/spectrum.py` reduces the record to `doc/plots/spectrum.txt` and draws the plot.
 
 ## Calibration and reset
 
@@ -223,10 +228,8 @@ Each item below is open and printed by CI as pending, except the power and main_
 |---|---|
 | main_tt, power | Met at tt in the single run on commit 0d872fb (0 and 18.69 uW), but the CI run's deck stopped at 72 us at tt, so CI has no figure yet. |
 | cal_clocks, cal_density, main_corners | The whole-circuit deck stops at ss_cold a few microseconds after reset release, when the toggle flop is first clocked. |
-| inl | 0.256% of span at ss_cold in the CI run. With the longer settling the ss_cold figure is 0.248%, inside the limit by less than 0.01%, but that testbench run passed its 30-minute time-out. More droop makes both outer corners worse. |
 | noise | 510.4 to 716.1 uVrms. The ring's PMOS diode, the small switched starvers and the diode's copy set it. |
 | m2_margin (fdsm_gm) | At ff_hot M2 keeps only 9.9 mV over its saturation voltage at code 63 and 0.9 V. The fix needs a PMOS follower, which only the second circuit has. |
-| sndr, sndr_stretch, model_agreement | The model testbench stopped at its noise stage at tt, before the noise testbench's repair, and has not been run at ss_cold and ff_hot. |
+| sndr, sndr_stretch | 49.10 dB on the model at tt. ss_cold carries the most noise (716 uVrms) and INL (0.248%), which puts it near 46 dB, and the model bench has not been run there or at ff_hot outside CI. |
 | droop_copy_open (planted fault) | It moves the model's curve-alone SNDR by 3.3 dB at tt but leaves it above 46 dB, so it is not caught there. |
 | fdsm_dac layout in the converter | The extracted array's 567 unit fingers would be separate devices in every converter deck, so the benches keep the DAC's schematic. |
-| Datasheet | This document has no SNDR figure and no spectrum yet. |
