@@ -171,12 +171,17 @@ says so, and the converting circuit still has the fault unless the row names its
      - The noise bench ran at code 32 with pinned starver drains and counted a stand-in's flicker.
      - medium
      - The noise bench trims first and copies the ring's bias chain (M2's segments, both diodes, the PMOS copy) and its starvers.
-     - ``noise``: its summed-gain check reads 0.90 at tt with the new chain and stops the bench. Noise row *pending*.
+     - ``noise``: the summed-gain check read 0.90 because the slope per unit current was taken on a VGN
+       starver that the converter no longer has. The bench now weighs the starver copies' own currents and
+       reads 1.000, 1.000 and 1.001 at tt, ss_cold and ff_hot. Noise row *pending* at 599.6, 716.1 and
+       510.4 uVrms.
    * - DR-23
      - The whole-circuit deck took 52 minutes a corner and CI 62 minutes.
      - medium
      - Fewer series segments and matched arrays written as multi-finger devices.
-     - Not solved: the second circuit costs about 10 s of CPU per simulated microsecond in the front end, against 4 s (design notes).
+     - Not solved: the second circuit costs about 10 s of CPU per simulated microsecond in the front end,
+       against 4 s (design notes). The converting deck took 4565 s of CPU at tt in a single run with the
+       machine shared, so CI runs the configurations side by side.
    * - DR-24
      - An externally managed system Python refuses pip, so CI failed before any test.
      - medium
