@@ -150,14 +150,14 @@ match the CI run above.
 
 | Bench | CPU time | Run |
 |---|---|---|
-| convert (whole circuit, 601 us) | about 36 minutes at ff_hot | `signoff sim`, schematic, before the layouts joined |
+| convert (whole circuit, 601 us) | 4565 s at tt (about 7.6 s a simulated microsecond), 7.5 to 7.8 s a microsecond at ss_cold over its first 183 to 260 us | `signoff sim` and scratch copies, extracted gm, soft rail and ring |
 | fold (two short transients; 16 seeds in the row) | 60 to 85 s a seed | `signoff sim`, ss_cold |
 | swing (trim search and two levels) | about 5 minutes | `signoff sim`, ff_hot |
-| linearity (trim search and 11 levels) | about 11 minutes | `signoff sim`, tt |
+| linearity (trim search and 11 levels) | 1517 s at tt, 1253 s at ff_hot, about 1990 s at ss_cold | `signoff sim`, machine shared |
 | noise (trim, four short transients, five operating points and the .noise runs) | 14 minutes at tt, 18.5 at ss_cold, 12 at ff_hot | `signoff sim` |
 | startup (80 us) | about 6 minutes | `signoff sim`, ss_cold |
 | loop (trim, .ac of the FVF loop, 42 us rail transient) | about 16 minutes | `signoff sim`, ss_cold |
-| model (trim, 14 levels, the noise bench, three Icarus records) | 1816 s of CPU, about 12 minutes of it in the noise bench | `signoff sim`, tt |
+| model (trim, 14 levels, the noise bench, three Icarus records) | 1868 s of CPU at tt, about 14 minutes of it in the noise bench | `signoff sim`, tt |
 | gm_margin (fdsm_gm.toml, eight DC sweeps) | 5 s | `signoff run` |
 | ring_alone (fdsm_ring.toml, one 24 us transient of the extracted ring) | 21 s | `signoff run` |
 | softrail_alone (fdsm_softrail.toml, one operating point) | 2 s | `signoff run` |
