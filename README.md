@@ -38,33 +38,36 @@ replace their schematics in every bench of `signoff/fdsm.toml`. The DAC is drawn
 but the converter's benches keep its schematic (see Layout). The level shifter and counter are schematics
 with junction areas, and the wiring between blocks is an estimate, so signoff calls these rows met on the
 schematic. The fold, swing, stability and start-up figures come from the CI run on commit 86845f3. The
-others come from single `signoff sim` runs on later commits, named in the notes below. The model's figures
-come from the model bench (see Model).
+others come from single `signoff sim` runs on later commits, named in the notes below, and from the CI run
+on commit ba309ea, which gave the ss_cold and ff_hot figures of the whole circuit and the model and repeated
+the linearity and noise figures to the last digit.
 
 | Row | Limit | tt | ss_cold | ff_hot | From | Status |
 |---|---|---|---|---|---|---|
 | fold_code0 (clk, 16 seeds) | 1.0 to 1.5 | 1.177 to 1.220 | 1.123 to 1.163 | 1.209 to 1.254 | extracted gm, soft rail and ring | row in CI |
 | fold_code63 (clk, 16 seeds) | 1.5 to 2.0 | 1.642 to 1.694 | 1.521 to 1.568 | 1.726 to 1.782 | extracted gm, soft rail and ring | row in CI |
-| cal_clocks (clk) | at most 256 | 240 | deck stopped | 240 | extracted gm, soft rail and ring | pending (ss_cold) |
-| cal_density | 0.44 to 0.56 | 0.516 (code 38) | deck stopped | 0.516 (code 30) | extracted gm, soft rail and ring | pending (ss_cold) |
+| cal_clocks (clk) | at most 256 | 240 | deck stopped at 393.7 us (240 and code 52 in its waveform) | 240 | extracted gm, soft rail and ring | pending (ss_cold) |
+| cal_density | 0.44 to 0.56 | 0.516 (code 38) | deck stopped | 0.508 (code 30) | extracted gm, soft rail and ring | pending (ss_cold) |
 | swing (clk) | 0.25 to 0.40 | 0.323 (code 39) | 0.258 (code 55) | 0.383 (code 31) | extracted gm, soft rail and ring | row in CI |
 | inl (% of span) | at most 0.25 | 0.071 (code 39) | 0.248 (code 55) | 0.195 (code 31) | extracted gm, soft rail and ring | row in CI |
 | noise (uVrms, .noise estimate) | at most 100 | 599.6 (code 39) | 716.1 (code 55) | 510.4 (code 31) | extracted gm, soft rail and ring | pending |
 | fvf_stability (deg), codes 0 and 63 | at least 45 | 79.2 | 78.9 | 80.3 | schematic halves of gm, extracted rail and ring | row in CI |
 | rail_stability (deg) | at least 45 | 68.3 | 74.2 | 76.3 | extracted gm, soft rail and ring, running ring at code 32 | row in CI |
 | startup (us) | at most 50 | 30.19 | 34.33 | 34.29 | extracted gm, soft rail and ring | row in CI |
-| power (uW) | at most 40 at tt | 18.69 | | 20.77 (not judged) | extracted gm, soft rail and ring | row in CI |
+| power (uW) | at most 40 at tt | 18.69 | 16.91 (not judged) | 20.76 (not judged) | extracted gm, soft rail and ring | row in CI |
 | main_tt, main_corners (density error) | at most 0.02 | 0 | deck stopped | 0 | extracted gm, soft rail and ring | main_tt in CI, main_corners pending |
-| sndr (dB, model) | at least 46 | 49.10 (code 39) | not run | not run | model from extracted gm, soft rail and ring | pending |
-| model_agreement (% of swing) | at most 2 | 0.011 | not run | not run | model against extracted gm, soft rail and ring | pending |
+| sndr (dB, model) | at least 46 | 49.10 (code 39) | 45.22 (code 55) | 48.67 (code 31) | model from extracted gm, soft rail and ring | pending |
+| model_agreement (% of swing) | at most 2 | 0.011 | 0.013 | 0.055 | model against extracted gm, soft rail and ring | row in CI |
 
 The whole-circuit figures at tt come from `signoff sim signoff/fdsm.toml convert --corner tt` on commit
-0d872fb (4565 s of CPU): the search went 32, 48, 40, 36, 38, 39 and ended at code 38 after 240 clocks, and
+0d872fb (4565 s of CPU), and the CI run on ba309ea repeated them: the search went 32, 48, 40, 36, 38, 39 and ended at code 38 after 240 clocks, and
 the densities at 0.3, 0.6 and 0.9 V were 0.688, 0.516 and 0.344 with no density error. At ss_cold the deck
 stopped with "timestep too small", first at the reset release and then at 183.5 us during the search. The
-deck now releases reset in 20 ns and sets rshunt=1e12, which carried a scratch copy at ss_cold to 260 us,
-but the full deck has not run to the end at ss_cold on this tree (see `doc/design_notes.md`). The ff_hot
-figures are from the CI run on 86845f3.
+deck now releases reset in 20 ns and sets rshunt=1e12, and in the CI run on ba309ea it ran past the
+search at ss_cold (done after 240 clocks at code 52, read from its waveform) and stopped at 393.7 us, 82
+clocks into the mid-scale window, so that corner still gives no figure (see `doc/design_notes.md`). In
+the same CI run ff_hot finished, with code 30, densities of 0.703, 0.508 and 0.328 and no density
+error.
 
 The linearity figures come from `signoff sim signoff/fdsm.toml linearity` on commit 0d872fb. At ss_cold
 that run reached signoff's default time-out of 30 minutes with the machine shared, and 0.248 comes from
@@ -379,12 +382,16 @@ the extracted gm, soft rail and ring. The curve-alone lines come from the model 
 | Swing, INL of the 11 fit points (extracted ring) | 0.3226 clk, 0.068% of span | 0.3116 clk, 0.106% of span |
 | agree_pct, model against extracted ring at 0.33, 0.63 and 0.87 V | 0.011% of swing | 0.008% of swing |
 | SNDR of the curve alone, 2^20 clocks, -1 dBFS at 250.8 Hz (model) | 59.68 dB | 56.37 dB |
-| sndr_db with the noise bench's estimate, 599.6 uVrms (model) | 49.10 dB | not run |
+| sndr_db with the noise bench's estimate, 599.6 uVrms (model) | 49.10 dB | not run with the repaired noise bench |
 
 The planted fault (`tests/faults/droop_copy_open.patch`, entry `droop_copy_open`) leaves the soft rail's
 droop copy unconnected in the schematic and the layout. It moves the model's SNDR by 3.3 dB at tt through
 the curve, but does not take it below the specification's 46 dB there, so the fault is not caught at tt.
 ss_cold and ff_hot have not been run with the model bench.
+
+In the CI run on ba309ea the model bench gave 45.22 dB at ss_cold (code 55, curve alone 48.33 dB, 716.1
+uVrms) and 48.67 dB at ff_hot (code 31, curve alone 52.42 dB, 510.4 uVrms), with agree_pct 0.013 and
+0.055, so the sndr row fails at ss_cold on both the INL and the noise.
 
 The tt figures come from `signoff sim signoff/fdsm.toml model --corner tt` on commit 2c7b40c, which took
 1868 s of CPU (about 14 minutes of it in the noise bench). The noise bench's spectrum there fits a white

@@ -79,31 +79,30 @@ README's Model section.
 |---|---|---|---|---|---|---|---|
 | fold_code0, 16 seeds (clk) | 1.0 to 1.5 | 1.177 to 1.220 | 1.123 to 1.163 | 1.209 to 1.254 | extracted | CI | met |
 | fold_code63, 16 seeds (clk) | 1.5 to 2.0 | 1.642 to 1.694 | 1.521 to 1.568 | 1.726 to 1.782 | extracted | CI | met |
-| cal_clocks (clk) | at most 256 | 240 | no figure | 240 | extracted | tt single run, ff_hot CI | pending |
-| cal_density | 0.44 to 0.56 | 0.516 (code 38) | no figure | 0.516 (code 30) | extracted | tt single run, ff_hot CI | pending |
+| cal_clocks (clk) | at most 256 | 240 | no figure (deck stopped at 393.7 us) | 240 | extracted | tt single run, ss_cold and ff_hot CI on ba309ea | pending |
+| cal_density | 0.44 to 0.56 | 0.516 (code 38) | no figure | 0.508 (code 30) | extracted | tt single run, ff_hot CI on ba309ea | pending |
 | swing (clk) | 0.25 to 0.40 | 0.323 (code 39) | 0.258 (code 55) | 0.383 (code 31) | extracted | CI, ff_hot rerun | met |
 | inl (% of span) | at most 0.25 | 0.071 (code 39) | 0.248 (code 55) | 0.195 (code 31) | extracted | single runs on 0d872fb, see Frequency against input | met in the single runs |
 | noise, .noise estimate (uVrms) | at most 100 | 599.6 (code 39) | 716.1 (code 55) | 510.4 (code 31) | extracted | single runs after the CI run | pending |
-| sndr (dB) | at least 46 | 49.10 (code 39) | not run | not run | model | single run on 2c7b40c | pending |
-| sndr_stretch (dB) | at least 56 | 49.10 | not run | not run | model | single run on 2c7b40c | stretch, missed |
-| power (uW) | at most 40 at tt | 18.69 | no figure | 20.77 (not judged) | extracted | tt single run, ff_hot CI | met at tt in the single run, no figure in CI |
-| main_tt (density error) | at most 0.02 | 0 | | | extracted | single run | met in the single run, no figure in CI |
-| main_corners (density error) | at most 0.02 | 0 | no figure | 0 | extracted | tt single run, ff_hot CI | pending |
+| sndr (dB) | at least 46 | 49.10 (code 39) | 45.22 (code 55) | 48.67 (code 31) | model | tt single run on 2c7b40c, CI on ba309ea | pending |
+| sndr_stretch (dB) | at least 56 | 49.10 | 45.22 | 48.67 | model | as sndr | stretch, missed |
+| power (uW) | at most 40 at tt | 18.69 | 16.91 (not judged) | 20.76 (not judged) | extracted | CI on ba309ea | met |
+| main_tt (density error) | at most 0.02 | 0 | | | extracted | CI on ba309ea | met |
+| main_corners (density error) | at most 0.02 | 0 | no figure | 0 | extracted | tt single run, ff_hot CI on ba309ea | pending |
 | fvf_stability (deg) | at least 45 | 79.2 | 78.9 | 80.3 | schematic halves of gm, extracted rail and ring | CI | met |
 | rail_stability (deg) | at least 45 | 68.3 | 74.2 | 76.3 | extracted, ring running at code 32 | CI | met |
 | startup (us) | at most 50 | 30.19 | 34.33 | 34.29 | extracted | CI | met |
-| model_agreement (% of swing) | at most 2 | 0.011 | not run | not run | model against extracted | single run on 2c7b40c | met at tt |
+| model_agreement (% of swing) | at most 2 | 0.011 | 0.013 | 0.055 | model against extracted | tt single run on 2c7b40c, CI on ba309ea | met |
 | logic_bench (failures) | 0 | 0 of 105 checks | | | engine RTL and model | single run, c57581d | met |
 | logic_reset (unknown outputs) | 0 | 0 of 2980 samples | | | engine RTL | single run, c57581d | met |
 | flow_violations | 0 | 0 | | | routed engine | single run, c57581d | met |
 | flow_setup_slow, flow_hold_slow (ns) | at least 0 | 797.92, 0.383 | | | routed engine, slow library | single run, c57581d | met |
 | flow_setup_fast, flow_hold_fast (ns) | at least 0 | 799.10, 0.130 | | | routed engine, fast library | single run, c57581d | met |
 
-The logic and flow rows have no process corner and are given under tt. At ss_cold the
-whole-circuit deck stops with "timestep too small" a few microseconds after reset release, when the
-toggle flop is first clocked, so that corner has no whole-circuit figure. In the CI run the deck stopped
-at 72 us at tt as well. It now carries the settings that took the single tt run to its end, and CI has
-not run it since. The model's figures at tt come from `signoff sim signoff/fdsm.toml model --corner tt` on
+The logic and flow rows have no process corner and are given under tt. In the CI run on ba309ea the
+whole-circuit deck finished at tt (code 38, 240 clocks, 18.69 uW, no density error) and at ff_hot. At
+ss_cold it ran through the search (240 clocks, code 52, read from its waveform) and stopped with
+"timestep too small" at 393.7 us, so that corner has no whole-circuit figure. The model's figures at tt come from `signoff sim signoff/fdsm.toml model --corner tt` on
 commit 2c7b40c (1868 s of CPU).
 
 The fold rows are taken at the untrimmed end codes. The other frequency rows are taken at the code that
@@ -222,14 +221,13 @@ testbench runs the engine against the same model with stand-in curves.
 
 ## What is not met
 
-Each item below is open and printed by CI as pending, except the power and main_tt rows, which had no figure in the CI run and failed there.
+Each item below is open and printed by CI as pending.
 
 | Item | Reason |
 |---|---|
-| main_tt, power | Met at tt in the single run on commit 0d872fb (0 and 18.69 uW), but the CI run's deck stopped at 72 us at tt, so CI has no figure yet. |
-| cal_clocks, cal_density, main_corners | The whole-circuit deck stops at ss_cold a few microseconds after reset release, when the toggle flop is first clocked. |
+| cal_clocks, cal_density, main_corners | The whole-circuit deck stops with "timestep too small" at 393.7 us at ss_cold, after the search (240 clocks, code 52 in its waveform) and 82 clocks into the mid-scale window. |
 | noise | 510.4 to 716.1 uVrms. The ring's PMOS diode, the small switched starvers and the diode's copy set it. |
 | m2_margin (fdsm_gm) | At ff_hot M2 keeps only 9.9 mV over its saturation voltage at code 63 and 0.9 V. The fix needs a PMOS follower, which only the second circuit has. |
-| sndr, sndr_stretch | 49.10 dB on the model at tt. ss_cold carries the most noise (716 uVrms) and INL (0.248%), which puts it near 46 dB, and the model bench has not been run there or at ff_hot outside CI. |
+| sndr, sndr_stretch | 45.22 dB on the model at ss_cold, where the curve alone gives 48.33 dB from the 0.248% INL and the noise estimate is 716 uVrms. |
 | droop_copy_open (planted fault) | It moves the model's curve-alone SNDR by 3.3 dB at tt but leaves it above 46 dB, so it is not caught there. |
 | fdsm_dac layout in the converter | The extracted array's 567 unit fingers would be separate devices in every converter deck, so the benches keep the DAC's schematic. |
