@@ -120,7 +120,10 @@ clocks beyond it, so the deck now releases reset in 20 ns, a normal edge for a h
 at 183.5 us at ss_cold, on a falling ring edge during the search (1430 s of CPU). Three scratch copies to
 260 us were tried: xtrtol=2 stopped at 209 us, and rshunt=1e12, a 1 pA/V leak from every node that also
 ties down the 54 floating metal pieces of the extracted blocks, ran through in 1939 s with the same search
-codes (32, 48, 56, 52, 54). The deck now takes rshunt=1e12.
+codes (32, 48, 56, 52, 54). The deck now takes rshunt=1e12. In the CI run on ba309ea the full deck then ran
+through the search at ss_cold (done after 240 clocks at code 52) and stopped again at 393.7 us, 82 clocks
+into the mid-scale window, so that corner is still open. tt and ff_hot ran to the end with the same
+figures as before.
 
 ## Level shifter, counter and engine
 
