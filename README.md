@@ -387,7 +387,8 @@ the extracted gm, soft rail and ring. The curve-alone lines come from the model 
 The planted fault (`tests/faults/droop_copy_open.patch`, entry `droop_copy_open`) leaves the soft rail's
 droop copy unconnected in the schematic and the layout. It moves the model's SNDR by 3.3 dB at tt through
 the curve, but does not take it below the specification's 46 dB there, so the fault is not caught at tt.
-ss_cold and ff_hot have not been run with the model bench.
+In the CI run on ba309ea the faulted model gave 52.75 dB from the curve alone at ff_hot (52.42 without the
+fault), and the sndr row already fails at ss_cold without the fault, so the fault is caught nowhere.
 
 In the CI run on ba309ea the model bench gave 45.22 dB at ss_cold (code 55, curve alone 48.33 dB, 716.1
 uVrms) and 48.67 dB at ff_hot (code 31, curve alone 52.42 dB, 510.4 uVrms), with agree_pct 0.013 and
