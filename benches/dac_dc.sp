@@ -32,6 +32,9 @@ Vix ix 0 0.39
 * at a few hundred iterations a point and every code falls back to gmin stepping.
 .option rshunt=1e12
 
+* KLU takes the 64-code sweep of the extracted array in about half the time of the default solver
+.option klu
+
 * Start Newton near the diode's level, because from zero the 1 uA sink drives IREF
 * to a spurious solution more than a hundred volts below ground.
 .nodeset v(iref)=0.6 v(vbp)=0.6
@@ -65,12 +68,12 @@ print i0_ua lsb_na dnl_worst_lsb step_min_lsb carry_31_32_lsb bit5_lsb
 * Each source is swept from IX = 0.3 V upwards, and its edge is the highest IX at which it
 * still gives 99% of its current at 0.3 V. The margin is the edge's distance above 0.5 V, and
 * it counts the steering switch's drop as well. A source's current only falls as IX rises,
-* so the number of points above 99% gives the edge in 1 mV steps.
+* so the number of points above 99% gives the edge in 5 mV steps.
 alter Vcode dc = 0
-dc Vix 0.3 1 1m
+dc Vix 0.3 1 5m
 let const.base = i(Vix)
 let inside = i(Vix) ge 0.99*const.base[0]
-let edge = 0.3 + (mean(inside)*length(inside) - 1)*1m
+let edge = 0.3 + (mean(inside)*length(inside) - 1)*5m
 let const.sat_margin_mv = (edge - 0.5)*1000
 echo "I0 edge at $&edge V"
 destroy all
@@ -78,10 +81,10 @@ let bit = 0
 while bit < 6
   let weight = 2^bit
   alter Vcode dc = $&weight
-  dc Vix 0.3 1 1m
+  dc Vix 0.3 1 5m
   let source = i(Vix) - const.base
   let inside = source ge 0.99*source[0]
-  let edge = 0.3 + (mean(inside)*length(inside) - 1)*1m
+  let edge = 0.3 + (mean(inside)*length(inside) - 1)*5m
   if (edge - 0.5)*1000 < const.sat_margin_mv
     let const.sat_margin_mv = (edge - 0.5)*1000
   end

@@ -55,6 +55,9 @@ end
 * Measure code 63, which settles faster, with room for periods up to 0.75 us (1.33 clocks)
 alterparam bits=1
 reset
+* Set the options again, because reset drops them and the code 63 run then took the header's
+* reltol of 1e-4 without KLU, at twice the CPU time of the code 0 run.
+option klu method=gear reltol=1e-3 trtol=2 abstol=1e-11 vntol=1e-5 chgtol=1e-16
 tran 20n 6.75u
 let half = mean(v(vdd))/2
 meas tran first63 trig v(rck) val=$&half rise=1 td=3u targ v(rck) val=$&half rise=3 td=3u

@@ -22,7 +22,7 @@ TRIM = {"options": "klu method=gear reltol=1e-3 trtol=1 abstol=1e-11 vntol=1e-5 
         "first_us": 5.0, "settle_us": 0.0, "periods": 4}
 # Each level waits 8 us, because 4 us left the window at 0.9 V 0.2% short of settled at ff_hot after the
 # step from 0.3 V.
-LEVELS = {"options": "method=gear reltol=1e-4 chgtol=1e-16", "first_us": 8.0, "settle_us": 8.0, "periods": 4}
+LEVELS = {"options": "klu method=gear reltol=1e-4 chgtol=1e-16", "first_us": 8.0, "settle_us": 8.0, "periods": 4}
 # longest ring period the windows allow for is PERIOD_US * periods / (periods + 1)
 PERIOD_US = 1.05
 # largest difference between the two halves of a window that counts as settled

@@ -65,7 +65,7 @@ Cw9 rck 0 4f
 * Kick the ring out of its metastable point
 .ic v(xring.r0)=0
 
-.option method=gear reltol=1e-4
+.option klu method=gear reltol=1e-4
 
 .control
 set num_threads=1

@@ -18,8 +18,8 @@ import front
 LEVEL = 0.6
 LEVEL_STEP = 0.1
 RAIL_STEP = 0.02
-SETTLE_US = 10
-PERIODS = 10
+SETTLE_US = 6
+PERIODS = 6
 TOP = 8
 BAND_HZ = (1.0, 1e3)
 SPECTRUM_STOP_HZ = 1e5
@@ -68,7 +68,7 @@ Cw_n n 0 3f
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option klu method=gear reltol=1e-4
 save v(p) v(vrail) i(Vring)
 
 {cases}

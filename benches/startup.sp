@@ -31,7 +31,7 @@ Cw_rck rck 0 4f
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4 chgtol=1e-16
+option klu method=gear reltol=1e-4 chgtol=1e-16
 save v(vdd) v(rck) v(xfront.vrail)
 tran 20n 80u
 set wr_singlescale
