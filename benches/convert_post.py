@@ -14,7 +14,7 @@ CLOCK_S = 1e-6
 # clock edges fall at (n + 0.5) us; the bench's schedule in clocks
 RESET_CLOCKS = 64
 CAL_LIMIT = 256
-WINDOWS = {"0.6": (312, 128), "0.3": (456, 64), "0.9": (536, 64)}
+WINDOWS = {"0.6": (312, 64), "0.3": (392, 64), "0.9": (472, 64)}
 
 
 def main():

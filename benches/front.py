@@ -23,7 +23,8 @@ TRIM = {"options": "klu method=gear reltol=1e-3 trtol=1 abstol=1e-11 vntol=1e-5 
 # Each level waits 8 us, because 4 us left the window at 0.9 V 0.2% short of settled at ff_hot after the
 # step from 0.3 V.
 LEVELS = {"options": "klu method=gear reltol=1e-4 chgtol=1e-16", "first_us": 8.0, "settle_us": 8.0, "periods": 4}
-# longest ring period the windows allow for is PERIOD_US * periods / (periods + 1)
+# longest ring period the windows allow for is PERIOD_US * periods / (periods + 1), unless the settings give
+# their own period_us
 PERIOD_US = 1.05
 # largest difference between the two halves of a window that counts as settled
 SETTLED = 1e-3
@@ -75,13 +76,13 @@ def frequencies(code, levels, name, settings=LEVELS):
     bits = "\n".join(f"Vd{bit} d{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(6))
 
     # Hold each level for its settling and its window
-    hold = settings["settle_us"] + settings["periods"] * PERIOD_US
+    period_us = settings.get("period_us", PERIOD_US)
     starts, steps, measures, labels = [], [], [], []
     time = 0.0
     for index, level in enumerate(levels):
         begin = time
         start = begin + (settings["first_us"] if index == 0 else settings["settle_us"])
-        time = start + settings["periods"] * PERIOD_US
+        time = start + settings["periods"] * period_us
         steps += [f"{begin + (0.01 if index else 0):.3f}u {level}", f"{time:.3f}u {level}"]
         label = f"{level:.4f}"
         labels.append(label)

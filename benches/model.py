@@ -29,9 +29,10 @@ SAMPLES = 2 ** 20
 DC_SAMPLES = 2 ** 17
 SEED = 1
 # The levels rise in steps of 0.06 V or less, so each waits 3 us instead of the 8 us that a 0.6 V step
-# needs, and is measured over two periods to keep the bench short in the fault run. The window check in
-# front.frequencies still refuses a level that has not settled.
-STEPS = dict(front.LEVELS, settle_us=3.0, periods=2)
+# needs. Each is measured over two periods, in a window that takes rings down to 1.25 clocks, to keep
+# the bench short in the fault run. The window check in front.frequencies still compares the two periods
+# and refuses a level that has not settled.
+STEPS = dict(front.LEVELS, settle_us=3.0, periods=2, period_us=1.2)
 SOURCES = [ROOT / "model/fdsm_model.sv", ROOT / "model/fdsm_sine_tb.sv"]
 
 

@@ -20,11 +20,11 @@ def edge_wave(times, rises, width, stop, step=2e-9):
 
 
 def ideal_run(folder, ring_clk=(1.5, 1.35, 1.65), drop_edge=False):
-    stop = 601e-6
+    stop = 537e-6
     times = np.arange(0, stop, 2e-9)
-    clock_edges = 0.5e-6 + np.arange(601) * 1e-6
-    # Ring frequency by input level: mid-scale until 440 us, 0.3 V until 520 us, 0.9 V after
-    rate = np.where(times < 440e-6, ring_clk[0], np.where(times < 520e-6, ring_clk[1], ring_clk[2])) * 1e6
+    clock_edges = 0.5e-6 + np.arange(537) * 1e-6
+    # Ring frequency by input level: mid-scale until 376 us, 0.3 V until 456 us, 0.9 V after
+    rate = np.where(times < 376e-6, ring_clk[0], np.where(times < 456e-6, ring_clk[1], ring_clk[2])) * 1e6
     phase = np.cumsum(rate) * 2e-9 + 0.123
     rck_index = np.nonzero(np.diff(np.floor(phase)) > 0)[0] + 1
     rck_edges = times[rck_index]
@@ -73,7 +73,7 @@ def test_correct_counter(tmp_path):
     found = figures(run.stdout)
     assert found["cal_clocks"] == 240
     assert found["density_error"] <= 1 / 64
-    assert abs(found["mid_density"] - 0.5) <= 1.5 / 128
+    assert abs(found["mid_density"] - 0.5) <= 1.5 / 64
     assert abs(found["f_0p3_clk"] - 1.35) < 2 / 64 and abs(found["f_0p9_clk"] - 1.65) < 2 / 64
     assert found["rck_per_cycle_0p6"] == 1.0
 
@@ -81,7 +81,7 @@ def test_correct_counter(tmp_path):
 def test_missed_ring_edge_is_caught(tmp_path):
     run = ideal_run(tmp_path, drop_edge=True)
     assert run.returncode == 0
-    assert figures(run.stdout)["density_error"] > 0.99 / 128
+    assert figures(run.stdout)["density_error"] > 0.99 / 64
 
 
 def test_missing_file_fails(tmp_path):

@@ -125,6 +125,43 @@ through the search at ss_cold (done after 240 clocks at code 52) and stopped aga
 into the mid-scale window, so that corner is still open. tt and ff_hot ran to the end with the same
 figures as before.
 
+**Fold code 63 run without its settings.** `reset` in the fold deck's control block drops the options set
+before it, so the code 63 transient ran at the header's reltol of 1e-4 without KLU and took twice as long
+as the code 0 one (144 s of CPU a seed at ss_cold in all, standalone ngspice on a run folder's deck). The
+deck now sets its options again after `reset`, and the seed takes 82 s, with code 63 at 1.54024 clocks
+against 1.54060 with the tight settings.
+
+**CI past its two hours.** The CI run on ba309ea did not finish within two hours. Its fold runs held all
+eight workers for the first 17.6 minutes, the whole-circuit deck then took 85 minutes at tt, and the
+droop fault's three model runs came after that. An 84 us copy of the tt deck (reset and 20 us of the
+search, standalone ngspice) took 523 s of CPU: 1000 timepoints a microsecond, 43% of them in bursts of 50
+to 90 steps shorter than 100 ps at each clock and RCK edge, and nine tenths of the time in device
+evaluation. Looser settings stopped the full deck with "timestep too small" at a random point:
+
+| Deck settings | 84 us at tt | Full deck |
+|---|---|---|
+| reltol=1e-3, xtrtol=3 (kept) | 523 s | tt and ff_hot finish, ss_cold stops at 393.7 us |
+| xtrtol=5 | 441 s | not run |
+| reltol=2e-3 | 395 s | stops at 294.9 us (tt) and 71.8 us (ss_cold) |
+| reltol=2e-3, xtrtol=5 | stops at 65.05 us | |
+| xtrtol=7, with reltol of 1e-3 or 2e-3 | 197 s (2e-3) | stops between 5.0 and 108.4 us at every corner |
+| gmin=1e-12 | | stops at 188.2 us (ss_cold) |
+| abstol=1e-10 | | stops at 104.6 us (ss_cold) |
+
+An ideal resistor in place of every rppd (a diagnostic copy only) still stopped at 72.7 us at ss_cold and
+92.9 us at tt, so the kit resistor's model is not the cause. The deck therefore keeps its settings, and
+the time was taken out elsewhere:
+- The mid-scale window is 64 clocks instead of 128, and the deck ends at 537 us instead of 601 us.
+  64 clocks resolve the calibrated density to 1/64, well inside the 0.06 of the cal_density row.
+- The front-end decks (levels, the noise bench's ring cases, start-up and the rail loop) use KLU, which
+  took a trim deck from 64 s to 48 s. The noise bench's ring cases settle for 6 us and count 6 periods
+  instead of 10 and 10, which left the tt figure at 599.6 uVrms.
+- The model bench measures each level over two periods instead of four.
+- `dac_dc` uses KLU and sweeps IX in 5 mV steps, which took it from 620 s to 253 s at tt on the extracted
+  array.
+- The fold deck keeps its settings for code 63 (see above).
+- The block configurations run at a lower priority than signoff/fdsm.toml.
+
 ## Level shifter, counter and engine
 
 **Kit flops stall the transient.** Every deck with the kit's flops stopped at a random time with "timestep
