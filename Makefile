@@ -59,15 +59,12 @@ doc/plots/%.png: doc/plots/%.py doc/plots/%.txt $(VENV)/ready
 	$(PYTHON) doc/plots/$*.py plot $@
 
 # Judge every configuration in signoff/, side by side, each with its own log
-# The block configurations run at a lower priority, because the whole-circuit deck of signoff/fdsm.toml is
-# the longest run and sets the total time.
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 signoff: deps $(COSIM) layout
 	@mkdir -p build/logs; set -e; \
 	for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); echo "signoff run $$config (log in build/logs/$$name.log)"; \
-	    priority=10; [ "$$config" = "$(CONFIG)" ] && priority=0; \
-	    ( nice -n $$priority signoff run $$config > build/logs/$$name.log 2>&1 && echo 0 > build/logs/$$name.rc || echo $$? > build/logs/$$name.rc; \
+	    ( signoff run $$config > build/logs/$$name.log 2>&1 && echo 0 > build/logs/$$name.rc || echo $$? > build/logs/$$name.rc; \
 	      echo "finished signoff run $$config" ) & \
 	done; wait; status=0; \
 	for config in $(CONFIGS); do \

@@ -160,7 +160,6 @@ the time was taken out elsewhere:
 - `dac_dc` uses KLU and sweeps IX in 5 mV steps, which took it from 620 s to 253 s at tt on the extracted
   array.
 - The fold deck keeps its settings for code 63 (see above).
-- The block configurations run at a lower priority than signoff/fdsm.toml.
 
 ## Level shifter, counter and engine
 
