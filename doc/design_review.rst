@@ -173,15 +173,18 @@ says so, and the converting circuit still has the fault unless the row names its
      - The noise bench trims first and copies the ring's bias chain (M2's segments, both diodes, the PMOS copy) and its starvers.
      - ``noise``: the summed-gain check read 0.90 because the slope per unit current was taken on a VGN
        starver that the converter no longer has. The bench now weighs the starver copies' own currents and
-       reads 1.000, 1.000 and 1.001 at tt, ss_cold and ff_hot. Noise row *pending* at 599.6, 716.1 and
-       510.4 uVrms.
+       reads 1.000, 1.000 and 1.001 at tt, ss_cold and ff_hot. Noise row *pending* at 599.6, 716.0 and
+       510.4 uVrms (CI on 4db4a23).
    * - DR-23
      - The whole-circuit deck took 52 minutes a corner and CI 62 minutes.
      - medium
      - Fewer series segments and matched arrays written as multi-finger devices.
      - Not solved: the second circuit costs about 10 s of CPU per simulated microsecond in the front end,
-       against 4 s (design notes). The converting deck took 4565 s of CPU at tt in a single run with the
-       machine shared, so CI runs the configurations side by side.
+       against 4 s (design notes). The converting deck keeps reltol=1e-3 and xtrtol=3, because looser
+       settings stopped it with "timestep too small" at every corner. It now runs 537 us with a 64-clock
+       mid-scale window, 4552 s of CPU at tt with the machine shared. The run of ``.ci/run`` on a fresh clone of 4db4a23
+       took 7347 s with other runs sharing the machine for its first 54 minutes, so CI is still well over
+       its 60-minute limit.
    * - DR-24
      - An externally managed system Python refuses pip, so CI failed before any test.
      - medium

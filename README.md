@@ -37,49 +37,42 @@ The transconductor, the soft rail and the ring are drawn, and their extracted ne
 replace their schematics in every bench of `signoff/fdsm.toml`. The DAC is drawn and checked on its own,
 but the converter's benches keep its schematic (see Layout). The level shifter and counter are schematics
 with junction areas, and the wiring between blocks is an estimate, so signoff calls these rows met on the
-schematic. The fold, swing, stability and start-up figures come from the CI run on commit 86845f3. The
-others come from single `signoff sim` runs on later commits, named in the notes below, and from the CI run
-on commit ba309ea, which gave the ss_cold and ff_hot figures of the whole circuit and the model and repeated
-the linearity and noise figures to the last digit.
+schematic. Every figure in the table comes from one run of `.ci/run` on a fresh clone of commit
+4db4a23, with an empty `HOME`. Rows marked pending stand in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss_cold | ff_hot | From | Status |
 |---|---|---|---|---|---|---|
-| fold_code0 (clk, 16 seeds) | 1.0 to 1.5 | 1.177 to 1.220 | 1.123 to 1.163 | 1.209 to 1.254 | extracted gm, soft rail and ring | row in CI |
-| fold_code63 (clk, 16 seeds) | 1.5 to 2.0 | 1.642 to 1.694 | 1.521 to 1.568 | 1.726 to 1.782 | extracted gm, soft rail and ring | row in CI |
-| cal_clocks (clk) | at most 256 | 240 | deck stopped at 393.7 us (240 and code 52 in its waveform) | 240 | extracted gm, soft rail and ring | pending (ss_cold) |
-| cal_density | 0.44 to 0.56 | 0.516 (code 38) | deck stopped | 0.508 (code 30) | extracted gm, soft rail and ring | pending (ss_cold) |
-| swing (clk) | 0.25 to 0.40 | 0.323 (code 39) | 0.258 (code 55) | 0.383 (code 31) | extracted gm, soft rail and ring | row in CI |
-| inl (% of span) | at most 0.25 | 0.071 (code 39) | 0.248 (code 55) | 0.195 (code 31) | extracted gm, soft rail and ring | row in CI |
-| noise (uVrms, .noise estimate) | at most 100 | 599.6 (code 39) | 716.1 (code 55) | 510.4 (code 31) | extracted gm, soft rail and ring | pending |
-| fvf_stability (deg), codes 0 and 63 | at least 45 | 79.2 | 78.9 | 80.3 | schematic halves of gm, extracted rail and ring | row in CI |
-| rail_stability (deg) | at least 45 | 68.3 | 74.2 | 76.3 | extracted gm, soft rail and ring, running ring at code 32 | row in CI |
-| startup (us) | at most 50 | 30.19 | 34.33 | 34.29 | extracted gm, soft rail and ring | row in CI |
-| power (uW) | at most 40 at tt | 18.69 | 16.91 (not judged) | 20.76 (not judged) | extracted gm, soft rail and ring | row in CI |
-| main_tt, main_corners (density error) | at most 0.02 | 0 | deck stopped | 0 | extracted gm, soft rail and ring | main_tt in CI, main_corners pending |
-| sndr (dB, model) | at least 46 | 49.10 (code 39) | 45.22 (code 55) | 48.67 (code 31) | model from extracted gm, soft rail and ring | pending |
-| model_agreement (% of swing) | at most 2 | 0.011 | 0.013 | 0.055 | model against extracted gm, soft rail and ring | row in CI |
+| fold_code0 (clk, 16 seeds) | 1.0 to 1.5 | 1.177 to 1.220 | 1.123 to 1.163 | 1.209 to 1.254 | extracted gm, soft rail and ring | met |
+| fold_code63 (clk, 16 seeds) | 1.5 to 2.0 | 1.642 to 1.694 | 1.521 to 1.567 | 1.726 to 1.782 | extracted gm, soft rail and ring | met |
+| cal_clocks (clk) | at most 256 | 240 | no figure (deck stopped at 400.5 us; 240 in its waveform) | 240 | extracted gm, soft rail and ring | pending |
+| cal_density | 0.44 to 0.56 | 0.516 (code 38) | no figure (0.516 at code 52 in its waveform) | 0.500 (code 30) | extracted gm, soft rail and ring | pending |
+| swing (clk) | 0.25 to 0.40 | 0.323 (code 39) | 0.258 (code 55) | 0.383 (code 31) | extracted gm, soft rail and ring | met |
+| inl (% of span) | at most 0.25 | 0.0734 (code 39) | 0.2490 (code 55) | 0.1945 (code 31) | extracted gm, soft rail and ring | met |
+| noise (uVrms, .noise estimate) | at most 100 | 599.6 (code 39) | 716.0 (code 55) | 510.4 (code 31) | extracted gm, soft rail and ring | pending |
+| fvf_stability (deg), codes 0 and 63 | at least 45 | 79.2 | 78.9 | 80.3 | schematic halves of gm, extracted rail and ring | met |
+| rail_stability (deg) | at least 45 | 66.7 (code 39) | 76.3 (code 55) | 68.0 (code 31) | extracted gm, soft rail and ring, running ring | met |
+| startup (us) | at most 50 | 30.19 | 33.55 | 34.29 | extracted gm, soft rail and ring | met |
+| power (uW) | at most 40 at tt | 18.69 |  |  | extracted gm, soft rail and ring | met |
+| main_tt (density error) | at most 0.02 | 0 |  |  | extracted gm, soft rail and ring | met |
+| main_corners (density error) | at most 0.02 | 0 | no figure | 0 | extracted gm, soft rail and ring | pending |
+| sndr (dB, model) | at least 46 | 49.20 (code 39) | 45.15 (code 55) | 49.00 (code 31) | model from extracted gm, soft rail and ring | pending |
+| model_agreement (% of swing) | at most 2 | 0.0196 | 0.0142 | 0.0519 | model against extracted gm, soft rail and ring | met |
 
-The whole-circuit figures at tt come from `signoff sim signoff/fdsm.toml convert --corner tt` on commit
-0d872fb (4565 s of CPU), and the CI run on ba309ea repeated them: the search went 32, 48, 40, 36, 38, 39 and ended at code 38 after 240 clocks, and
-the densities at 0.3, 0.6 and 0.9 V were 0.688, 0.516 and 0.344 with no density error. At ss_cold the deck
-stopped with "timestep too small", first at the reset release and then at 183.5 us during the search. The
-deck now releases reset in 20 ns and sets rshunt=1e12, and in the CI run on ba309ea it ran past the
-search at ss_cold (done after 240 clocks at code 52, read from its waveform) and stopped at 393.7 us, 82
-clocks into the mid-scale window, so that corner still gives no figure (see `doc/design_notes.md`). In
-the same CI run ff_hot finished, with code 30, densities of 0.703, 0.508 and 0.328 and no density
-error.
+The whole-circuit deck holds reset for 64 clocks, calibrates, and then converts 0.6 V for 64 clocks and
+0.3 V and 0.9 V for 64 clocks each, 16 clocks after each step. At tt the search went 32, 48, 40, 36, 38,
+39 and ended at code 38 after 240 clocks. The densities at 0.3, 0.6 and 0.9 V were 0.688, 0.516 and
+0.344 with no counting error, and the supply took 18.69 uW. At ff_hot the search ended at code 30, and the
+densities were 0.719, 0.500 and 0.313. At ss_cold the deck stops with "timestep too small" at 400.5 us, 8
+clocks into the 0.3 V window, so that corner gives no row figure. Its waveform shows the search done after
+240 clocks at code 52 and 33 ones in the 64-clock mid-scale window (0.516), with no counting error (see
+`doc/design_notes.md` for the attempts at that stop).
 
-The linearity figures come from `signoff sim signoff/fdsm.toml linearity` on commit 0d872fb. At ss_cold
-that run reached signoff's default time-out of 30 minutes with the machine shared, and 0.248 comes from
-its own levels deck rerun in ngspice with the same checks. The bench now has 90 minutes. The noise figures
-come from `signoff sim signoff/fdsm.toml noise` on commit 478eee9.
-
-The rail margin is the step response of the rail's per-period average around the running ring, converted by
-the second-order relation. In the CI run it was taken at code 32 rather than at the calibrated codes
-(39, 55 and 31). The loop bench now trims first, and at ss_cold (code 55, ring at 1.495 MHz) it gives
-76.3 degrees (single `signoff sim` run after the CI run). The FVF margin is the worst of codes 0 and 63 at
-inputs 0.3 and 0.9 V, with the loop opened between the transconductor's schematic halves, because a drawn
-block cannot be opened.
+The frequency rows other than the fold rows are taken at the code that the trim search finds, given in
+parentheses. The engine's own pick in the whole-circuit deck lies one to three codes lower (38, 52 and 30),
+because it keeps a bit only when its 32-clock count exceeds 16 ones. The rail margin is the step response
+of the rail's per-period average around the running ring at the trimmed code, converted by the
+second-order relation. The FVF margin is the worst of codes 0 and 63 at inputs 0.3 and 0.9 V, with the
+loop opened between the transconductor's schematic halves, because a drawn block cannot be opened.
 
 ### Calibration engine
 
@@ -153,25 +146,27 @@ match the CI run above.
 
 | Bench | CPU time | Run |
 |---|---|---|
-| convert (whole circuit, 601 us) | 4565 s at tt (about 7.6 s a simulated microsecond), 7.5 to 7.8 s a microsecond at ss_cold over its first 183 to 260 us | `signoff sim` and scratch copies, extracted gm, soft rail and ring |
-| fold (two short transients; 16 seeds in the row) | 60 to 85 s a seed | `signoff sim`, ss_cold |
-| swing (trim search and two levels) | about 5 minutes | `signoff sim`, ff_hot |
-| linearity (trim search and 11 levels) | 1517 s at tt, 1253 s at ff_hot, about 1990 s at ss_cold | `signoff sim`, machine shared |
-| noise (trim, four short transients, five operating points and the .noise runs) | 14 minutes at tt, 18.5 at ss_cold, 12 at ff_hot | `signoff sim` |
-| startup (80 us) | about 6 minutes | `signoff sim`, ss_cold |
-| loop (trim, .ac of the FVF loop, 42 us rail transient) | about 16 minutes | `signoff sim`, ss_cold |
-| model (trim, 14 levels, the noise bench, three Icarus records) | 1868 s of CPU at tt, about 14 minutes of it in the noise bench | `signoff sim`, tt |
+| convert (whole circuit, 537 us) | 4552 s at tt and 4032 s at ff_hot, about 7.5 to 8.5 s a simulated microsecond; at ss_cold 3447 s until it stops at 400.5 us | `signoff sim`, extracted gm, soft rail and ring, machine shared with CI |
+| fold (two short transients; 16 seeds in the row) | about 80 s a seed at ss_cold | `signoff sim`, 16 seeds on four cores |
+| swing (trim search and two levels) | about 5 minutes | `signoff sim`, ff_hot, before KLU |
+| linearity (trim search and 11 levels) | 1392 s at ss_cold | `signoff sim`, machine shared |
+| noise (trim, four short transients, five operating points and the .noise runs) | 620 s at tt | `signoff sim`, machine shared |
+| startup (80 us) | 367 s at ss_cold | `signoff sim` |
+| loop (trim, .ac of the FVF loop, 42 us rail transient) | 738 s at tt | `signoff sim`, machine shared |
+| model (trim, 14 levels, the noise bench, five Icarus records) | 1358 s at ss_cold | `signoff sim`, machine shared |
 | gm_margin (fdsm_gm.toml, eight DC sweeps) | 5 s | `signoff run` |
 | ring_alone (fdsm_ring.toml, one 24 us transient of the extracted ring) | 21 s | `signoff run` |
 | softrail_alone (fdsm_softrail.toml, one operating point) | 2 s | `signoff run` |
-| dac_dc (one DC sweep over 64 codes and seven IX sweeps) | 8 s on the schematic, 620 s extracted (tt) | `signoff sim` and standalone ngspice on its deck |
+| dac_dc (one DC sweep over 64 codes and seven IX sweeps) | 253 s extracted at tt | standalone ngspice on its deck |
 | logic (15 model cases) | 1.8 s | `signoff sim`, no corner |
 | reset (7 cases) | 1.4 s | `signoff sim`, no corner |
 | flow (stock flow on two cores, then OpenSTA) | 180 s of CPU, 129 s wall | `signoff sim`, no corner, empty `HOME` |
 
-These are wall times of single runs with other work sharing the machine, so treat them as rough. The
-CI run on 86845f3 took 3677 s of wall time on 8 cores (276 minutes of CPU), most of it the whole-circuit
-deck at three corners side by side.
+These are CPU times of single runs, most with other simulations sharing the machine, so treat them as
+rough. The run of `.ci/run` on a fresh clone of commit 4db4a23 took 7347 s, with its spec stage at 6015 s
+and its fault stage at 1270 s. For its first 54 minutes a second, stale CI run and four validation runs of
+this tree shared the machine, so that time is longer than an undisturbed run. In it the whole-circuit deck
+started about 17 minutes in, after the fold seeds, and took 84 minutes at tt.
 
 ## Layout
 
@@ -358,12 +353,13 @@ extracted gm, soft rail and ring with the schematic DAC and shifter:
    that the search met within 4 of it.
 2. One transient steps the input through 11 fit levels (0.30 to 0.90 V in 0.06 V steps) and three check
    levels (0.33, 0.63 and 0.87 V), which lie halfway between fit points and are not part of the curve.
+   Each level settles for 3 us and is measured over two ring periods.
 3. The noise bench runs at the same code. Where it writes an input-referred spectrum
    (`noise_spectrum.txt`), the white and flicker parts are fitted to it. Where it writes none, its 1 Hz to
    1 kHz figure is spread as a pure 1/f density of the same power, and the bench says so. Either way the
    noise is a .noise estimate, referred to the ring frequency through the curve's slope.
 4. Icarus runs 2^20 clocks of a coherent -1 dBFS sine near 250 Hz about 0.6 V, and `sndr_db` is measured
-   in the 1 kHz band by `fdsm/sndr.py`. Three runs of 2^16 clocks at the check levels give the model's
+   in the 1 kHz band by `fdsm/sndr.py`. Three runs of 2^17 clocks at the check levels give the model's
    frequency there, and `agree_pct` is the largest difference from the ring, as a share of the full-scale
    swing.
 
@@ -373,32 +369,30 @@ scaled out of the band.
 
 ### Model results
 
-These figures come from single runs of `signoff sim signoff/fdsm.toml model --corner tt` on this tree, with
+These figures come from the model bench in the run of `.ci/run` on a fresh clone of commit 4db4a23, with
 the extracted gm, soft rail and ring. The curve-alone lines come from the model with its noise off.
 
-| Figure | tt | tt, droop copy open (planted fault) |
-|---|---|---|
-| Trimmed code, DAC step (clk) | 39, 0.00747 | 43, 0.00723 |
-| Swing, INL of the 11 fit points (extracted ring) | 0.3226 clk, 0.068% of span | 0.3116 clk, 0.106% of span |
-| agree_pct, model against extracted ring at 0.33, 0.63 and 0.87 V | 0.011% of swing | 0.008% of swing |
-| SNDR of the curve alone, 2^20 clocks, -1 dBFS at 250.8 Hz (model) | 59.68 dB | 56.37 dB |
-| sndr_db with the noise bench's estimate, 599.6 uVrms (model) | 49.10 dB | not run with the repaired noise bench |
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Trimmed code, DAC step (clk) | 39, 0.00747 | 55, 0.00624 | 31, 0.00833 |
+| Swing, INL of the 11 fit points (extracted ring) | 0.3226 clk, 0.062% of span | 0.2581 clk, 0.281% of span | 0.3827 clk, 0.172% of span |
+| agree_pct, model against extracted ring at 0.33, 0.63 and 0.87 V | 0.020% of swing | 0.014% of swing | 0.052% of swing |
+| SNDR of the curve alone, 2^20 clocks, -1 dBFS at 250.8 Hz (model) | 61.58 dB | 48.14 dB | 53.44 dB |
+| Noise at the input, .noise estimate, 1 Hz to 1 kHz | 599.6 uVrms | 716.0 uVrms | 510.4 uVrms |
+| sndr_db with that noise (model) | 49.20 dB | 45.15 dB | 49.00 dB |
+
+The sndr row fails at ss_cold on both the INL and the noise. The model's levels wait 3 us each and are
+measured over two periods, and at ss_cold their fit points give 0.281% of span where the linearity bench,
+which waits 8 us, gives 0.249%. So the model's curve at that corner carries some settling error, which
+lowers its curve-alone SNDR. At tt the noise bench's spectrum fits a white part of 0.983 Hz^2/Hz and a
+flicker part of 1.49e4 Hz^2/Hz at 1 Hz at the ring, through a slope of 537.8 kHz/V.
 
 The planted fault (`tests/faults/droop_copy_open.patch`, entry `droop_copy_open`) leaves the soft rail's
-droop copy unconnected in the schematic and the layout. It moves the model's SNDR by 3.3 dB at tt through
-the curve, but does not take it below the specification's 46 dB there, so the fault is not caught at tt.
-In the CI run on ba309ea the faulted model gave 52.75 dB from the curve alone at ff_hot (52.42 without the
-fault), and the sndr row already fails at ss_cold without the fault, so the fault is caught nowhere.
-
-In the CI run on ba309ea the model bench gave 45.22 dB at ss_cold (code 55, curve alone 48.33 dB, 716.1
-uVrms) and 48.67 dB at ff_hot (code 31, curve alone 52.42 dB, 510.4 uVrms), with agree_pct 0.013 and
-0.055, so the sndr row fails at ss_cold on both the INL and the noise.
-
-The tt figures come from `signoff sim signoff/fdsm.toml model --corner tt` on commit 2c7b40c, which took
-1868 s of CPU (about 14 minutes of it in the noise bench). The noise bench's spectrum there fits a white
-part of 0.983 Hz^2/Hz and a flicker part of 1.49e4 Hz^2/Hz at 1 Hz at the ring, through a slope of
-537.8 kHz/V. The droop-fault column comes from an earlier run, before the noise bench's repair, so it has
-no sndr_db.
+droop copy unconnected in the schematic and the layout. In the same CI run the faulted model gave a
+curve-alone SNDR of 56.30, 48.22 and 53.00 dB and sndr_db of 48.46, 45.12 and 48.69 dB at tt, ss_cold and
+ff_hot (codes 43, 57 and 36). It lowers the figure by 5.3 dB at tt through the curve, but the sndr row
+already fails at ss_cold without the fault, so signoff reports that the fault can catch nothing, and it
+stays pending.
 
 `make long CORNER=tt` takes a transistor record of the whole converter (front end and counter) at the
 trimmed code with the same sine and measures its SNDR in the 1 kHz band. Its length defaults to the

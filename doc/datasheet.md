@@ -70,47 +70,42 @@ transistors.
 Where the From column reads "extracted", the transconductor, the soft rail and the ring are simulated
 from their extracted netlists (capacitance only), while the DAC, the level shifter and the counter are
 schematics with junction areas, and the wiring between blocks is an estimate. Unless the Run column says
-otherwise, a figure comes from the CI run on commit 86845f3, as in the README. The whole-circuit figures
-at tt come from a single run of `signoff sim signoff/fdsm.toml convert --corner tt` on commit 0d872fb,
-which took 4565 s of CPU. The model's figures come from single runs of its testbench at tt, as in the
-README's Model section.
+otherwise, a figure comes from the run of `.ci/run` on a fresh clone of commit 4db4a23, as in the README.
 
 | Row | Limit | tt | ss_cold | ff_hot | From | Run | Status |
 |---|---|---|---|---|---|---|---|
 | fold_code0, 16 seeds (clk) | 1.0 to 1.5 | 1.177 to 1.220 | 1.123 to 1.163 | 1.209 to 1.254 | extracted | CI | met |
-| fold_code63, 16 seeds (clk) | 1.5 to 2.0 | 1.642 to 1.694 | 1.521 to 1.568 | 1.726 to 1.782 | extracted | CI | met |
-| cal_clocks (clk) | at most 256 | 240 | no figure (deck stopped at 393.7 us) | 240 | extracted | tt single run, ss_cold and ff_hot CI on ba309ea | pending |
-| cal_density | 0.44 to 0.56 | 0.516 (code 38) | no figure | 0.508 (code 30) | extracted | tt single run, ff_hot CI on ba309ea | pending |
-| swing (clk) | 0.25 to 0.40 | 0.323 (code 39) | 0.258 (code 55) | 0.383 (code 31) | extracted | CI, ff_hot rerun | met |
-| inl (% of span) | at most 0.25 | 0.071 (code 39) | 0.248 (code 55) | 0.195 (code 31) | extracted | single runs on 0d872fb, see Frequency against input | met in the single runs |
-| noise, .noise estimate (uVrms) | at most 100 | 599.6 (code 39) | 716.1 (code 55) | 510.4 (code 31) | extracted | single runs after the CI run | pending |
-| sndr (dB) | at least 46 | 49.10 (code 39) | 45.22 (code 55) | 48.67 (code 31) | model | tt single run on 2c7b40c, CI on ba309ea | pending |
-| sndr_stretch (dB) | at least 56 | 49.10 | 45.22 | 48.67 | model | as sndr | stretch, missed |
-| power (uW) | at most 40 at tt | 18.69 | 16.91 (not judged) | 20.76 (not judged) | extracted | CI on ba309ea | met |
-| main_tt (density error) | at most 0.02 | 0 | | | extracted | CI on ba309ea | met |
-| main_corners (density error) | at most 0.02 | 0 | no figure | 0 | extracted | tt single run, ff_hot CI on ba309ea | pending |
+| fold_code63, 16 seeds (clk) | 1.5 to 2.0 | 1.642 to 1.694 | 1.521 to 1.567 | 1.726 to 1.782 | extracted | CI | met |
+| cal_clocks (clk) | at most 256 | 240 | no figure (deck stopped at 400.5 us) | 240 | extracted | CI | pending |
+| cal_density | 0.44 to 0.56 | 0.516 (code 38) | no figure | 0.500 (code 30) | extracted | CI | pending |
+| swing (clk) | 0.25 to 0.40 | 0.323 (code 39) | 0.258 (code 55) | 0.383 (code 31) | extracted | CI | met |
+| inl (% of span) | at most 0.25 | 0.073 (code 39) | 0.249 (code 55) | 0.195 (code 31) | extracted | CI | met |
+| noise, .noise estimate (uVrms) | at most 100 | 599.6 (code 39) | 716.0 (code 55) | 510.4 (code 31) | extracted | CI | pending |
+| sndr (dB) | at least 46 | 49.20 (code 39) | 45.15 (code 55) | 49.00 (code 31) | model | CI | pending |
+| sndr_stretch (dB) | at least 56 | 49.20 | 45.15 | 49.00 | model | CI | stretch, missed |
+| power (uW) | at most 40 at tt | 18.69 | | 20.76 (not judged) | extracted | CI | met |
+| main_tt (density error) | at most 0.02 | 0 | | | extracted | CI | met |
+| main_corners (density error) | at most 0.02 | 0 | no figure | 0 | extracted | CI | pending |
 | fvf_stability (deg) | at least 45 | 79.2 | 78.9 | 80.3 | schematic halves of gm, extracted rail and ring | CI | met |
-| rail_stability (deg) | at least 45 | 68.3 | 74.2 | 76.3 | extracted, ring running at code 32 | CI | met |
-| startup (us) | at most 50 | 30.19 | 34.33 | 34.29 | extracted | CI | met |
-| model_agreement (% of swing) | at most 2 | 0.011 | 0.013 | 0.055 | model against extracted | tt single run on 2c7b40c, CI on ba309ea | met |
+| rail_stability (deg) | at least 45 | 66.7 (code 39) | 76.3 (code 55) | 68.0 (code 31) | extracted, ring running at the trimmed code | CI | met |
+| startup (us) | at most 50 | 30.19 | 33.55 | 34.29 | extracted | CI | met |
+| model_agreement (% of swing) | at most 2 | 0.020 | 0.014 | 0.052 | model against extracted | CI | met |
 | logic_bench (failures) | 0 | 0 of 105 checks | | | engine RTL and model | single run, c57581d | met |
 | logic_reset (unknown outputs) | 0 | 0 of 2980 samples | | | engine RTL | single run, c57581d | met |
 | flow_violations | 0 | 0 | | | routed engine | single run, c57581d | met |
 | flow_setup_slow, flow_hold_slow (ns) | at least 0 | 797.92, 0.383 | | | routed engine, slow library | single run, c57581d | met |
 | flow_setup_fast, flow_hold_fast (ns) | at least 0 | 799.10, 0.130 | | | routed engine, fast library | single run, c57581d | met |
 
-The logic and flow rows have no process corner and are given under tt. In the CI run on ba309ea the
-whole-circuit deck finished at tt (code 38, 240 clocks, 18.69 uW, no density error) and at ff_hot. At
-ss_cold it ran through the search (240 clocks, code 52, read from its waveform) and stopped with
-"timestep too small" at 393.7 us, so that corner has no whole-circuit figure. The model's figures at tt come from `signoff sim signoff/fdsm.toml model --corner tt` on
-commit 2c7b40c (1868 s of CPU).
+The logic and flow rows have no process corner and are given under tt. At ss_cold the whole-circuit deck
+stops with "timestep too small" at 400.5 us, 8 clocks into the 0.3 V window, so that corner has no
+whole-circuit figure. Its waveform shows the search done after 240 clocks at code 52 and a density of
+0.516 over the 64-clock mid-scale window, with no counting error.
 
 The fold rows are taken at the untrimmed end codes. The other frequency rows are taken at the code that
 the trim search finds, given in parentheses. The FVF margin is the worst of codes 0 and 63 at inputs of
 0.3 and 0.9 V, with the loop opened between the transconductor's schematic halves, because a drawn block
 cannot be opened. The rail margin comes from the step response of the rail's per-period average around
-the running ring, converted by the second-order relation. A later single run at the trimmed code gave
-76.3 degrees at ss_cold (code 55).
+the running ring at the trimmed code, converted by the second-order relation.
 
 ### Frequency against input
 
@@ -225,9 +220,9 @@ Each item below is open and printed by CI as pending.
 
 | Item | Reason |
 |---|---|
-| cal_clocks, cal_density, main_corners | The whole-circuit deck stops with "timestep too small" at 393.7 us at ss_cold, after the search (240 clocks, code 52 in its waveform) and 82 clocks into the mid-scale window. |
-| noise | 510.4 to 716.1 uVrms. The ring's PMOS diode, the small switched starvers and the diode's copy set it. |
+| cal_clocks, cal_density, main_corners | The whole-circuit deck stops with "timestep too small" at 400.5 us at ss_cold, after the search (240 clocks, code 52 in its waveform) and 8 clocks into the 0.3 V window. |
+| noise | 510.4 to 716.0 uVrms. The ring's PMOS diode, the small switched starvers and the diode's copy set it. |
 | m2_margin (fdsm_gm) | At ff_hot M2 keeps only 9.9 mV over its saturation voltage at code 63 and 0.9 V. The fix needs a PMOS follower, which only the second circuit has. |
-| sndr, sndr_stretch | 45.22 dB on the model at ss_cold, where the curve alone gives 48.33 dB from the 0.248% INL and the noise estimate is 716 uVrms. |
-| droop_copy_open (planted fault) | It moves the model's curve-alone SNDR by 3.3 dB at tt but leaves it above 46 dB, so it is not caught there. |
+| sndr, sndr_stretch | 45.15 dB on the model at ss_cold, where the curve alone gives 48.14 dB from the 0.249% INL and the noise estimate is 716 uVrms. |
+| droop_copy_open (planted fault) | It lowers the model's curve-alone SNDR by 5.3 dB at tt, but the sndr row already fails at ss_cold without it, so it catches nothing. |
 | fdsm_dac layout in the converter | The extracted array's 567 unit fingers would be separate devices in every converter deck, so the benches keep the DAC's schematic. |

@@ -123,7 +123,9 @@ ties down the 54 floating metal pieces of the extracted blocks, ran through in 1
 codes (32, 48, 56, 52, 54). The deck now takes rshunt=1e12. In the CI run on ba309ea the full deck then ran
 through the search at ss_cold (done after 240 clocks at code 52) and stopped again at 393.7 us, 82 clocks
 into the mid-scale window, so that corner is still open. tt and ff_hot ran to the end with the same
-figures as before.
+figures as before. With the shorter deck (64-clock mid-scale window, see "CI past its two hours") the
+ss_cold run is the same up to 376 us and then stops at 400.5 us, 8 clocks into the 0.3 V window, after a
+mid-scale window of 33 ones in 64 clocks with no counting error.
 
 **Fold code 63 run without its settings.** `reset` in the fold deck's control block drops the options set
 before it, so the code 63 transient ran at the header's reltol of 1e-4 without KLU and took twice as long
