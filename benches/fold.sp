@@ -56,7 +56,7 @@ end
 alterparam bits=1
 reset
 * Set the options again, because reset drops them and the code 63 run then took the header's
-* reltol of 1e-4 without KLU, at twice the CPU time of the code 0 run.
+* reltol of 1e-4 without KLU, at nearly three times the CPU time of the code 0 run.
 option klu method=gear reltol=1e-3 trtol=2 abstol=1e-11 vntol=1e-5 chgtol=1e-16
 tran 20n 6.75u
 let half = mean(v(vdd))/2

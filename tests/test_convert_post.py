@@ -73,7 +73,7 @@ def test_correct_counter(tmp_path):
     found = figures(run.stdout)
     assert found["cal_clocks"] == 240
     assert found["density_error"] <= 1 / 64
-    assert abs(found["mid_density"] - 0.5) <= 1.5 / 64
+    assert abs(found["mid_density"] - 0.5) <= 1.5 / 128
     assert abs(found["f_0p3_clk"] - 1.35) < 2 / 64 and abs(found["f_0p9_clk"] - 1.65) < 2 / 64
     assert found["rck_per_cycle_0p6"] == 1.0
 

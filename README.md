@@ -122,25 +122,23 @@ rules themselves, which give 2.7 and 2.1 times the flow's capacitance on this bl
 
 ### Other figures at tt
 
-These figures are from the first circuit before the corner repairs (old ring copy, DAC and droop), kept
-for comparison.
-
-These come from single runs of `signoff sim` on the schematic; the whole-circuit figures from `convert`
-match the CI run above.
+The rows marked CI come from the run of `.ci/run` on a fresh clone of commit 4db4a23 (extracted gm, soft rail
+and ring). The power split and the VRAIL margin come from single `signoff sim` runs of `power` and `loop` on
+the schematics of an earlier commit, before the blocks were drawn, and have not been repeated since.
 
 | Figure | Value | Run |
 |---|---|---|
-| Power by block: transconductor and DAC, rail and ring, shifter, counter | 5.35, 6.85, 0.08, 0.19 uW (12.5 uW in all) | `power` |
-| Ring in the whole circuit at 0.3, 0.6 and 0.9 V (clk) | 1.297, 1.484, 1.672 | `convert` |
-| Densities at 0.3, 0.6 and 0.9 V | 0.703, 0.516, 0.328 | `convert` |
-| Trimmed code at mid-scale | 30 | `swing`, `linearity` |
-| Calibrated code in the whole circuit (ff_hot: 0) | 28 | `convert` |
-| Rail droop over the input span at the calibrated code | 8.1 mV (0.8267 V at 0.3 V, 0.8186 V at 0.9 V) | `convert` waveform of the CI run |
-| Rail ripple from the ring's edges, peak to peak | 16 to 21 mV | `convert` waveform of the CI run |
-| RCK rising edges per ring cycle, at 0.3, 0.6 and 0.9 V | 1.0000 each | `convert` |
-| Ring headroom at 0.9 V | 465 mV | `loop` |
-| VRAIL - V_D - abs(Vtp) | 45 mV | `loop` |
-| Relative noise of the ring starvers' mean current, every control-path device | 209 ppm rms at tt, 1 Hz to 1 kHz | `noise`, `signoff sim` after the CI run |
+| Power by block: transconductor and DAC, rail and ring, shifter, counter | 5.35, 6.85, 0.08, 0.19 uW (12.5 uW in all) | `power`, earlier schematic run |
+| Ring in the whole circuit at 0.3, 0.6 and 0.9 V (clk) | 1.3125, 1.4844, 1.6562 | `convert`, CI |
+| Densities at 0.3, 0.6 and 0.9 V | 0.688, 0.516, 0.344 | `convert`, CI |
+| Trimmed code at mid-scale | 39 | `swing`, `linearity`, CI |
+| Calibrated code in the whole circuit | 38 | `convert`, CI |
+| Rail average over each 64-clock window at 0.3, 0.6 and 0.9 V | 0.8528, 0.8516, 0.8504 V (2.4 mV of droop over the span) | `convert` waveform, CI |
+| Rail ripple from the ring's edges, peak to peak | 15 to 17 mV | `convert` waveform, CI |
+| RCK rising edges per ring cycle, at 0.3, 0.6 and 0.9 V | 1.0000 each | `convert`, CI |
+| Ring headroom at 0.9 V | 468 mV | `loop`, CI |
+| VRAIL - V_D - abs(Vtp) | 45 mV | `loop`, earlier schematic run |
+| Relative noise of the ring starvers' mean current, every control-path device | 209 ppm rms, 1 Hz to 1 kHz | `noise`, CI |
 
 ### CPU time of each bench (one corner, one core)
 
