@@ -85,9 +85,12 @@ crossings: deps
 	    signoff sim $(CROSS) fold --corner $$corner --samples 0 --out build/crossings/fold_$$corner; done; \
 	  signoff sim $(CROSS) fold --corner tt --samples 0 --at temp=-40,27,85 --out build/crossings/fold_temp; \
 	  signoff sim $(CROSS) fold --corner tt --samples 0 --at vdd=1.08,1.32 --out build/crossings/fold_vdd; \
-	  for corner in tt ss_cold ff_hot; do \
+	  for corner in tt ss_cold ff_hot sf fs; do \
 	    signoff sim $(CROSS) ring_freq --corner $$corner --out build/crossings/ring_$$corner; done; \
 	  signoff sim $(CROSS) ring_freq --corner ff_hot --at vdd=1.08 --out build/crossings/ring_ff_low; \
+	  for corner in tt ss_cold ff_hot sf fs ss_cold_passives_bcs ff_hot_passives_wcs; do \
+	    signoff sim $(CROSS) terms --corner $$corner --out build/crossings/terms_$$corner; done; \
+	  signoff sim $(CROSS) terms --corner tt --at temp=-40,27,85 --out build/crossings/terms_temp; \
 	  for corner in ss_cold_passives_bcs ff_hot_passives_wcs; do \
 	    signoff sim $(CROSS) swing --corner $$corner --out build/crossings/swing_$$corner; done \
 	) 2>&1 | tee build/crossings.log

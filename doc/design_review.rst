@@ -146,12 +146,12 @@ says so, and the converting circuit still has the fault unless the row names its
      - The ring's copy paired unlike devices, so the copy ratio moved to 0.82 and 1.15 of tt at ss_cold and ff_hot.
      - high
      - In the converting circuit, eight of M2's own 12u/10u segments feed a PMOS diode of three PMOS starvers, whose copy feeds an NMOS diode of three NMOS starvers (the second circuit used a shared four-device unit).
-     - ``fold`` on the schematic, nominal seed: 1.238/1.719, 1.181/1.591 and 1.270/1.803 clocks at tt, ss_cold and ff_hot; 16 seeds 1.169 to 1.199 / 1.577 to 1.612 (ss_cold) and 1.247 to 1.293 / 1.776 to 1.830 (ff_hot). Rows fold_code0 and fold_code63 on the extracted core in CI.
+     - ``fold`` on the schematic, nominal seed: 1.238/1.719, 1.181/1.591 and 1.270/1.803 clocks at tt, ss_cold and ff_hot; 16 seeds 1.169 to 1.199 / 1.577 to 1.612 (ss_cold) and 1.247 to 1.293 / 1.776 to 1.830 (ff_hot). Rows fold_code0 and fold_code63 on the extracted core in CI. Copy ratio in ``terms`` (see DR-28).
    * - DR-18
      - With the switches as trip devices the rising and falling trips differ, so the period follows Vtn.
      - medium
      - Two VRAIL trip inverters per stage, so both edges trip at one voltage.
-     - Second circuit only, not converting yet: Q/I on a held replica rail 1.507 and 1.513 clocks at sf and fs (27 C), 0.5% apart (scratch run of ``ring_freq``).
+     - Second circuit only, not converting yet: Q/I on a held replica rail 1.507 and 1.513 clocks at sf and fs (27 C), 0.5% apart (scratch run of ``ring_freq``). The converting circuit keeps the fault: at a fixed 3 uA its ring runs 1.6973 and 1.6500 clocks at sf and fs (2.9% apart, ``ring_freq``), and in the running front end its charge per period is 4.1% apart (``terms``), both from ``make crossings`` outside CI.
    * - DR-19
      - The rail margin came from an .ac of a ring parked at its trip points (65 degrees against 26 running).
      - high
@@ -215,7 +215,7 @@ says so, and the converting circuit still has the fault unless the row names its
      - The diode-to-starver step paired unlike devices and the NMOS starvers took VGN.
      - high
      - Each diode is built of its starvers' own devices (three in parallel), and no starver takes VGN.
-     - ``fold`` corner figures under DR-17; the copy ratio itself is printed by no bench yet.
+     - ``fold`` corner figures under DR-17. ``terms`` (``make crossings``, outside CI) prints the copy ratio from M2 to the ring's copy: 1.0006 to 1.0052 at tt, ss_cold, ff_hot, sf, fs, both passives crossings and tt at -40 and 85 C.
    * - DR-29
      - Small switched starvers could not meet the noise budget.
      - high

@@ -152,6 +152,8 @@ the schematics of an earlier commit, before the blocks were drawn, and have not 
 | startup (80 us) | 367 s at ss_cold | `signoff sim` |
 | loop (trim, .ac of the FVF loop, 42 us rail transient) | 738 s at tt | `signoff sim`, machine shared |
 | model (trim, 14 levels, the noise bench, five Icarus records) | 1358 s at ss_cold | `signoff sim`, machine shared |
+| terms (one 9.25 us transient of the front end; outside CI) | about 42 s at tt | `signoff sim` on runs/crossings.toml |
+| ring_freq (fixed-current sweeps on the soft rail; outside CI) | about 8 minutes | `make crossings` |
 | gm_margin (fdsm_gm.toml, eight DC sweeps) | 5 s | `signoff run` |
 | ring_alone (fdsm_ring.toml, one 24 us transient of the extracted ring) | 21 s | `signoff run` |
 | softrail_alone (fdsm_softrail.toml, one operating point) | 2 s | `signoff run` |
@@ -165,6 +167,35 @@ rough. The run of `.ci/run` on a fresh clone of commit 4db4a23 took 7347 s, with
 and its fault stage at 1270 s. For its first 54 minutes a second, stale CI run and four validation runs of
 this tree shared the machine, so that time is longer than an undisturbed run. In it the whole-circuit deck
 started about 17 minutes in, after the fold seeds, and took 84 minutes at tt.
+
+### Spread by term and the crossings (schematic, outside CI)
+
+`make crossings` ran once on the schematics (nominal seed) in 47 minutes on one core; its fold, swing and ring
+results and the one miss are in `doc/design_notes.md` (Crossings). The `terms` runs and `ring_freq` at sf and
+fs were added to the target after that run and were run by hand with the same commands. The `terms` deck (`benches/terms.sp`, about
+42 s a corner) takes the front end at code 32 with 0.6 V behind 10 kOhm and the ring running, and splits the
+ring's frequency into M2's current, the copy ratio from M2 to the ring's copy, and the charge per ring period
+at that current (the ring's Q/I); V_D and the input's share of M2's current are printed beside them. The
+figures in brackets are factors on the frequency relative to tt, and the ring's frequency is the product of
+the three.
+
+| Case | Ring (clk) | M2 current (uA) | Copy ratio | Charge per period (pC) | V_D (V) | Input share |
+|---|---|---|---|---|---|---|
+| tt | 1.4832 (1.000) | 2.929 (1.000) | 1.0027 | 1.9799 (1.000) | 0.4550 | 7.90% |
+| ss_cold | 1.3909 (0.938) | 2.937 (1.003) | 1.0052 | 2.1226 (0.933) | 0.5075 | 7.40% |
+| ff_hot | 1.5433 (1.041) | 2.868 (0.979) | 1.0006 | 1.8596 (1.065) | 0.3951 | 8.97% |
+| sf, 27 C | 1.5197 (1.025) | 2.938 (1.003) | 1.0026 | 1.9381 (1.022) | 0.4518 | 7.90% |
+| fs, 27 C | 1.4531 (0.980) | 2.922 (0.998) | 1.0028 | 2.0168 (0.982) | 0.4571 | 7.94% |
+| ss, -40 C, 1.08 V, passives bcs | 1.5308 (1.032) | 3.038 (1.037) | 1.0033 | 1.9916 (0.994) | 0.4152 | 10.48% |
+| ff, 85 C, 1.32 V, passives wcs | 1.2433 (0.838) | 2.788 (0.952) | 1.0027 | 2.2488 (0.880) | 0.4830 | 6.36% |
+| tt at -40 C | 1.5346 (1.035) | 3.032 (1.035) | 1.0042 | 1.9839 (0.998) | 0.4556 | 8.82% |
+| tt at 85 C | 1.4103 (0.951) | 2.847 (0.972) | 1.0021 | 2.0228 (0.979) | 0.4562 | 6.95% |
+
+The ring at a fixed 3 uA on the soft rail (`ring_freq`) runs 1.6727, 1.6096, 1.6819, 1.6973 and 1.6500 clocks
+at tt, ss_cold, ff_hot, sf and fs. The copy ratio holds the budget's 1.00 +/- 0.01 everywhere. The charge per
+period carries most of the locked corners' spread (0.933 and 1.065), and it moves 4.1% between sf and fs, over
+the architecture's 3%. At the fast, hot crossing with slow passives the ring runs 0.838 of tt, and code 63 gives
+1.467 clocks, so calibration can not reach 1.5 clocks there; this miss is listed, not mended.
 
 ## Layout
 

@@ -216,7 +216,7 @@ testbench runs the engine against the same model with stand-in curves.
 
 ## What is not met
 
-Each item below is open and printed by CI as pending.
+Each item below is open. All but the passives crossing are rows, cells or faults of the specification and are printed by CI as pending; the crossing lies outside the three corners at which the rows are judged.
 
 | Item | Reason |
 |---|---|
@@ -225,4 +225,5 @@ Each item below is open and printed by CI as pending.
 | m2_margin (fdsm_gm) | At ff_hot M2 keeps only 9.9 mV over its saturation voltage at code 63 and 0.9 V. The fix needs a PMOS follower, which only the second circuit has. |
 | sndr, sndr_stretch | 45.15 dB on the model at ss_cold, where the curve alone gives 48.14 dB from the 0.249% INL and the noise estimate is 716 uVrms. |
 | droop_copy_open (planted fault) | It lowers the model's curve-alone SNDR by 5.3 dB at tt, but the sndr row already fails at ss_cold without it, so it catches nothing. |
+| Passives crossing (outside the locked corners) | With fast transistors at 85 C and 1.32 V and slow passives, code 63 gives 1.467 clocks, so calibration can not reach 1.5 clocks (`make crossings`, schematic, nominal seed). The rppd corner moves R_in and R_D the same way, and the two terms add. |
 | fdsm_dac layout in the converter | The extracted array's 567 unit fingers would be separate devices in every converter deck, so the benches keep the DAC's schematic. |

@@ -243,6 +243,42 @@ of one core per corner, so CI runs for about an hour.
 ss_cold and at 1.08 V (trouble at IREF or inside the M2 stack). The frequency and start-up benches keep
 1e-4. The whole-circuit deck needs 1e-3 to stay within its run time, and at ss_cold it stops soon after reset release (65 us in the last run).
 
+**Crossings on the converting circuit.** The entries above are from the first circuit before its corner
+repairs. `make crossings` was run once more on the converting circuit's schematics (the nominal seed, outside
+CI), and the `terms` deck and `ring_freq` at sf and fs were run by hand with the same commands before they
+were added to the target. The fold bench gives, at codes 0 and 63:
+
+| Case | code 0 (clk) | code 63 (clk) |
+|---|---|---|
+| tt | 1.2385 | 1.7189 |
+| ss_cold | 1.1797 | 1.5903 |
+| ff_hot | 1.2702 | 1.8035 |
+| ss, -40 C, 1.08 V, rppd and MIM bcs | 1.3221 | 1.7266 |
+| ff, 85 C, 1.32 V, rppd and MIM wcs | 1.0169 | **1.4671** |
+| tt at -40 / 85 C | 1.2752 / 1.1821 | 1.7796 / 1.6328 |
+| tt at 1.08 / 1.32 V | 1.2394 / 1.2374 | 1.7203 / 1.7179 |
+
+One case misses: with fast transistors, hot, and slow passives, code 63 runs at 1.467 clocks, so the
+engine can not bring the ring up to 1.5 clocks and ends at code 63, 2.2% short. The `terms` deck splits the
+cause (code 32, 0.6 V behind 10 kOhm, ring running): M2 carries 0.952 of its tt current, because the wcs
+rppd of R_in cuts the input's share from 7.90% to 6.36%, and the charge per ring period is 1.136 times tt's,
+because the wcs rppd of R_D raises V_D to 1.061 of tt and the rail with it. The two terms add in the same
+direction, and the ring runs 0.838 of tt. At the other passives crossing (ss, cold, bcs) the same terms
+cancel (1.032 of tt). Not mended: the fix is the budget's own, a V_D that does not follow the rppd corner
+(part of R_D in rsil or a MOS overdrive), with a wider DAC span; it stays open with the corner work. The
+swing bench at that crossing trims to code 63 and gives 0.275 clocks (0.25 to 0.40 in the swing row); at the
+other passives crossing it trims to code 27 and gives 0.326 clocks.
+
+**Spread by term.** The ring at a fixed 3 uA on the soft rail (`ring_freq`, its centre level) runs 1.6727,
+1.6096, 1.6819, 1.6973 and 1.6500 clocks at tt, ss_cold, ff_hot, sf and fs, so sf and fs are 2.9% apart. In
+the running front end (`terms`) the charge per ring period moves 4.1% between sf and fs (1.9381 and 2.0168
+pC), more than the 3% at which the architecture says the ring still trips on a switch. The two benches differ
+in the ring's current (2.95 and 2.93 uA against 3 uA) and in the load on P and N (the level shifter itself
+against two stand-in gates); which of these adds the 1.2% was not isolated. Not mended; the locked corners
+hold (fold rows met), and the steered-starver ring of the second circuit, which trips through VRAIL inverters,
+is the design's answer to it. The copy ratio from M2 to the ring's copy stays between 1.0006 and 1.0052 at
+every corner and crossing, inside the budget's 1.00 +/- 0.01.
+
 ## Corners on the first circuit
 
 The first circuit's ring, rail and DAC were repaired in place after the second circuit failed to convert.
