@@ -166,7 +166,9 @@ These are CPU times of single runs, most with other simulations sharing the mach
 rough. The run of `.ci/run` on a fresh clone of commit 4db4a23 took 7347 s, with its spec stage at 6015 s
 and its fault stage at 1270 s. For its first 54 minutes a second, stale CI run and four validation runs of
 this tree shared the machine, so that time is longer than an undisturbed run. In it the whole-circuit deck
-started about 17 minutes in, after the fold seeds, and took 84 minutes at tt.
+started about 17 minutes in, after the fold seeds, and took 84 minutes at tt. The project's CI run of commit
+56fc358, with the same benches and limits, passed in 5240 s (87 minutes), over the 60 minutes that the design
+aims at and under its 120-minute limit.
 
 ### Spread by term and the crossings (schematic, outside CI)
 
@@ -196,6 +198,12 @@ at tt, ss_cold, ff_hot, sf and fs. The copy ratio holds the budget's 1.00 +/- 0.
 period carries most of the locked corners' spread (0.933 and 1.065), and it moves 4.1% between sf and fs, over
 the architecture's 3%. At the fast, hot crossing with slow passives the ring runs 0.838 of tt, and code 63 gives
 1.467 clocks, so calibration can not reach 1.5 clocks there; this miss is listed, not mended.
+
+Mismatch beyond the fold rows: `signoff sim signoff/fdsm.toml swing --corner tt --samples 16` (extracted gm,
+soft rail and ring, outside CI) gives a swing of 0.3190 to 0.3262 clocks over the 16 seeds (sigma 0.0022),
+against 0.3227 at the nominal seed and 0.25 to 0.40 in the swing row, with the trim search's code moving from
+37 to 43 (sigma 1.8 codes). The 17 runs took 141 minutes of CPU, about 8 minutes each. Linearity, noise and the
+other rows have not been run with mismatch.
 
 ## Layout
 
