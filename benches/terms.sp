@@ -31,6 +31,7 @@ Cw_iref iref 0 10f
 * Kick the ring out of its metastable point
 .ic v(xfront.xring.r0)=0
 
+* The currents are read by device name, so the deck runs on schematics only (runs/crossings.toml has no layout)
 .control
 set num_threads=1
 option klu method=gear reltol=1e-3 trtol=2 abstol=1e-11 vntol=1e-5 chgtol=1e-16

@@ -169,6 +169,9 @@ this tree shared the machine, so that time is longer than an undisturbed run. In
 started about 17 minutes in, after the fold seeds, and took 84 minutes at tt. The project's CI run of commit
 56fc358, with the same benches and limits, passed in 5240 s (87 minutes), over the 60 minutes that the design
 aims at and under its 120-minute limit.
+The run of `.ci/run` on a fresh clone of commit a85216c, with an empty `HOME` and nothing else running, exited 0
+after 6193 s (103 minutes); its figures match those above, because no cell, bench of CI or limit changed
+after 4db4a23.
 
 ### Spread by term and the crossings (schematic, outside CI)
 
