@@ -56,8 +56,8 @@ the logic supply.
 | Reference current IREF | 1 uA |
 | Reset | held 64 clocks after power-up |
 
-Every row is judged at three corners of process, supply and temperature. Passives follow the
-transistors.
+Every row is judged at three corners of process, supply and temperature. The fold rows are also
+judged at ss, 1.08 V, 85 C and ff, 1.32 V, -40 C, where they fail. Passives follow the transistors.
 
 | Corner | Process | VDD | Temperature | Resistors, capacitors, HBT |
 |---|---|---|---|---|
@@ -75,7 +75,7 @@ otherwise, a figure comes from the run of `.ci/run` on a fresh clone of commit 4
 | Row | Limit | tt | ss_cold | ff_hot | From | Run | Status |
 |---|---|---|---|---|---|---|---|
 | fold_code0, 16 seeds (clk) | 1.0 to 1.5 | 1.177 to 1.220 | 1.123 to 1.163 | 1.209 to 1.254 | extracted | CI | met |
-| fold_code63, 16 seeds (clk) | 1.5 to 2.0 | 1.642 to 1.694 | 1.521 to 1.567 | 1.726 to 1.782 | extracted | CI | met |
+| fold_code63, 16 seeds (clk) | 1.5 to 2.0 | 1.642 to 1.694 | 1.521 to 1.567 | 1.726 to 1.782 | extracted | CI | fails at ss, 85 C and ff, -40 C |
 | cal_clocks (clk) | at most 256 | 240 | no figure (deck stopped at 400.5 us) | 240 | extracted | CI | pending |
 | cal_density | 0.44 to 0.56 | 0.516 (code 38) | no figure | 0.500 (code 30) | extracted | CI | pending |
 | swing (clk) | 0.25 to 0.40 | 0.323 (code 39) | 0.258 (code 55) | 0.383 (code 31) | extracted | CI | met |
@@ -216,7 +216,7 @@ testbench runs the engine against the same model with stand-in curves.
 
 ## What is not met
 
-Each item below is open. All but the passives crossing are rows, cells or faults of the specification and are printed by CI as pending; the crossing lies outside the three corners at which the rows are judged.
+Each item below is open. All but the passives crossing are rows, cells or faults of the specification and are printed by CI as pending; the passives crossing lies outside the corners at which the rows are judged.
 
 | Item | Reason |
 |---|---|
@@ -225,5 +225,6 @@ Each item below is open. All but the passives crossing are rows, cells or faults
 | m2_margin (fdsm_gm) | At ff_hot M2 keeps only 9.9 mV over its saturation voltage at code 63 and 0.9 V. The fix needs a PMOS follower, which only the second circuit has. |
 | sndr, sndr_stretch | 45.15 dB on the model at ss_cold, where the curve alone gives 48.14 dB from the 0.249% INL and the noise estimate is 716 uVrms. |
 | droop_copy_open (planted fault) | It lowers the model's curve-alone SNDR by 5.3 dB at tt, but the sndr row already fails at ss_cold without it, so it catches nothing. |
+| Fold at the temperature crossings | At ss, 1.08 V, 85 C code 63 stays below 1.5 clocks (1.436 to 1.478 over 16 samples), so calibration ends at code 63 off centre. At ff, 1.32 V, -40 C code 63 exceeds 2.0 clocks at some mismatch samples (2.008). Both figures come from one run of `signoff run signoff/fdsm_fold_temp.toml` on commit 5683935 (extracted). |
 | Passives crossing (outside the locked corners) | With fast transistors at 85 C and 1.32 V and slow passives, code 63 gives 1.467 clocks, so calibration can not reach 1.5 clocks (`make crossings`, schematic, nominal seed). The rppd corner moves R_in and R_D the same way, and the two terms add. |
 | fdsm_dac layout in the converter | The extracted array's 567 unit fingers would be separate devices in every converter deck, so the benches keep the DAC's schematic. |
