@@ -33,7 +33,10 @@ set num_threads=1
 * Loose Newton tolerances with trtol=2 against reltol=1e-4 and the default trtol, at ss_cold: the ring
 * period was 0.854636 against 0.854191 us at code 0 (0.052%) and 0.624640 against 0.624367 us at code 63
 * (0.044%). The default abstol of 1 pA stops the deck at ss_cold with "timestep too small" at IREF.
-option klu method=gear reltol=1e-3 trtol=2 abstol=1e-11 vntol=1e-5 chgtol=1e-16
+* A leak of 1 pA/V from every node (rshunt) lets the operating point converge with R0 held low. Without
+* it, gmin and source stepping failed at code 63 at ff, -40 C for one mismatch sample, and the transient
+* operating point that ngspice fell back to left the front end still settling in the window.
+option klu method=gear reltol=1e-3 trtol=2 abstol=1e-11 vntol=1e-5 chgtol=1e-16 rshunt=1e12
 save v(rck) v(vdd)
 
 * Measure code 0 over two windows of two ring periods once the rail and loops have settled.
@@ -57,7 +60,7 @@ alterparam bits=1
 reset
 * Set the options again, because reset drops them and the code 63 run then took the header's
 * reltol of 1e-4 without KLU, at nearly three times the CPU time of the code 0 run.
-option klu method=gear reltol=1e-3 trtol=2 abstol=1e-11 vntol=1e-5 chgtol=1e-16
+option klu method=gear reltol=1e-3 trtol=2 abstol=1e-11 vntol=1e-5 chgtol=1e-16 rshunt=1e12
 tran 20n 6.75u
 let half = mean(v(vdd))/2
 meas tran first63 trig v(rck) val=$&half rise=1 td=3u targ v(rck) val=$&half rise=3 td=3u

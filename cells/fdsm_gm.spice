@@ -43,8 +43,9 @@ XM3E m3_4 VB1 m3_5 VSS sg13_lv_nmos w=4u l=10u ng=1 ad=1.36p as=1.36p pd=8.68u p
 XM3F m3_5 VB1 m3_6 VSS sg13_lv_nmos w=4u l=10u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XM3G m3_6 VB1 m3_7 VSS sg13_lv_nmos w=4u l=10u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XM3H m3_7 VB1 VX1 VSS sg13_lv_nmos w=4u l=10u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* 850 kOhm rppd carries M6's 0.25 uA, about 0.21 V at tt
-XR4 VX1 VSS VSS rppd w=0.5u l=1650u b=0
+* 867 kOhm rppd carries M6's 0.25 uA, about 0.215 V at tt. The 17 kOhm above 850 lift VX by 4 mV for
+* M2 at ff_hot and code 63, and take the same 4 mV from M1.
+XR4 VX1 VSS VSS rppd w=0.5u l=1683.2u b=0
 .ends
 
 * Shunt M2 of the FVF

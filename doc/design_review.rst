@@ -236,3 +236,8 @@ says so, and the converting circuit still has the fault unless the row names its
      - medium
      - rsil makes 23% of R_D, so V_D rises with temperature.
      - Second circuit only, not converting yet: ring at a fixed current 0.991 and 1.004 of its 27 C value at -40 and 85 C (``loop_rail --at temp``, tt).
+   * - DR-48
+     - Code 63 spans 1.436 to 2.008 clocks at ss, 85 C and ff, -40 C, because narrow DAC units mirrored the wide reference.
+     - medium
+     - Bits biased from a diode of their own unit.
+     - ``fold`` in ``signoff/fdsm_fold_temp.toml``, 16 samples each.

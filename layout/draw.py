@@ -167,7 +167,7 @@ def draw_gm():
         "m3": nmos("4u", "10u"),
         "m56": pmos("3u", "10u"),
         "r_in": ("rppd", {"w": "0.5u", "l": "108.75u", "b": "0"}),
-        "r4": ("rppd", {"w": "0.5u", "l": "103.125u", "b": "0"}),
+        "r4": ("rppd", {"w": "0.5u", "l": "105.2u", "b": "0"}),
         "tap_long": ("ptap1", {"w": "120u", "l": "1u"}),
         "tap_row": ("ptap1", {"w": "85u", "l": "1u"}),
         "well_tap": ("ntap1", {"w": "83.34u", "l": "1u"}),
@@ -205,7 +205,7 @@ def draw_gm():
     block.rect("Metal1", 95.2, 0.5, 95.5, 22.5)
 
     # Resistor serpentines below, each between two substrate ties
-    r4, r4_dummies = block.serpentine("r4", -7.0, -1.2, 103.125, 16, 1.5, links_right=False)
+    r4, r4_dummies = block.serpentine("r4", -7.0, -1.2, 105.2, 16, 1.5, links_right=False)
     block.device("tap_long", -10.0, -29.4)
     r_in, r_in_dummies = block.serpentine("r_in", -7.0, -30.4, 108.75, 16, 1.5, links_right=True)
     block.device("tap_long", -10.0, -58.6)
@@ -655,9 +655,13 @@ def draw_dac():
            for bit in range(6)},
         **{f"dump{bit}": pmos(f"{0.3 * 2 ** bit:.1f}u", "0.13u", f"{2 ** bit}")
            for bit in range(6)},
+        "turnaround": nmos("16u", "10u"),
         "r1": ("rppd", {"w": "0.5u", "l": "0.5u", "b": "0"}),
         "well_tap": ("ntap1", {"w": "138u", "l": "1u"}),
+        "long_tap": ("ntap1", {"w": "254.5u", "l": "1u"}),
+        "diode_tap": ("ntap1", {"w": "115.5u", "l": "1u"}),
         "tap": ("ptap1", {"w": "20u", "l": "1u"}),
+        "turnaround_tap": ("ptap1", {"w": "115.5u", "l": "1u"}),
         "v1": ("via_stack", {"b_layer": "Metal1", "t_layer": "Metal2", "vn_columns": 1, "vn_rows": 1}),
         "v2": ("via_stack", {"b_layer": "Metal2", "t_layer": "Metal3", "vn_columns": 1, "vn_rows": 1}),
         "pc": ("via_stack", {"b_layer": "GatPoly", "t_layer": "Metal1", "vn_columns": 1, "vn_rows": 1}),
@@ -689,33 +693,37 @@ def draw_dac():
     left_rail, right_rail = -10.88, pads[10] + 0.07
     centre = 6.0
 
-    def unit_row(y, dummy=False):
-        """Nine units in series from pad 0 to VDD at pad 9, with a shorted dummy at either end."""
-        dac.device("unit", -10.95, y)
-        for k in range(10):
-            dac.device("unit", pads[k], y)
-        if dummy:
-            dac.rect("Metal1", left_rail, y + 0.05, right_rail + 0.16, y + 0.25)
-            return
-        dac.rect("Metal1", left_rail, y + 0.05, -0.28, y + 0.25)
-        dac.rect("Metal1", pads[9] + 0.07, y + 0.05, right_rail + 0.16, y + 0.25)
+    # Second column to the right, for the unit diode and its bias chain
+    shift = pads[10] + 12.15
 
-    def wide_row(y, gate_side):
+    def unit_row(y, dummy=False, dx=0.0):
+        """Nine units in series from pad 0 to VDD at pad 9, with a shorted dummy at either end."""
+        dac.device("unit", dx - 10.95, y)
+        for k in range(10):
+            dac.device("unit", dx + pads[k], y)
+        if dummy:
+            dac.rect("Metal1", dx + left_rail, y + 0.05, dx + right_rail + 0.16, y + 0.25)
+            return
+        dac.rect("Metal1", dx + left_rail, y + 0.05, dx - 0.28, y + 0.25)
+        dac.rect("Metal1", dx + pads[9] + 0.07, y + 0.05, dx + right_rail + 0.16, y + 0.25)
+
+    def wide_row(y, gate_side, dx=0.0):
         """Eight 12 um units from pad 0 to VDD at pad 8, a shorted dummy either side with its gate contact on gate_side."""
         for k in range(8):
-            dac.device("wide", wide_pads[k], y)
-        for x in (wide_pads[0] - 10.89, wide_pads[8]):
+            dac.device("wide", dx + wide_pads[k], y)
+        for x in (dx + wide_pads[0] - 10.89, dx + wide_pads[8]):
             dac.device("wide", x, y)
             edge = (y + 12.0, y + 12.65) if gate_side > 0 else (y - 0.65, y)
             dac.rect("GatPoly", x + 0.34, edge[0], x + 10.34, edge[1])
             contact_y = y + 12.45 if gate_side > 0 else y - 0.45
-            outer = x + 0.15 if x < 0 else x + 10.53
-            contact_x = x + 0.84 if x < 0 else x + 9.84
+            left = x < dx
+            outer = x + 0.15 if left else x + 10.53
+            contact_x = x + 0.84 if left else x + 9.84
             dac.device("pc", contact_x, contact_y)
             dac.rect("Metal1", min(outer, contact_x) - 0.08, contact_y - 0.08, max(outer, contact_x) + 0.08, contact_y + 0.08)
             dac.rect("Metal1", outer - 0.08, min(y + 6, contact_y), outer + 0.08, max(y + 6, contact_y))
-        dac.rect("Metal1", left_rail, y + 5.9, wide_pads[0] - 0.28, y + 6.1)
-        dac.rect("Metal1", wide_pads[8] + 0.07, y + 5.9, right_rail + 0.16, y + 6.1)
+        dac.rect("Metal1", dx + left_rail, y + 5.9, dx + wide_pads[0] - 0.28, y + 6.1)
+        dac.rect("Metal1", dx + wide_pads[8] + 0.07, y + 5.9, dx + right_rail + 0.16, y + 6.1)
 
     # Reference diode in the middle, its gates joined by a poly bar above it
     wide_row(0.0, 1)
@@ -735,6 +743,17 @@ def draw_dac():
         via((x, i0_top + 6.0))
         via((x, i0_bottom + 6.0))
         dac.wire("Metal2", [(x, i0_bottom + 6.0), (x, i0_top + 6.0)], width=0.2)
+
+    # Join each I0 row's gates on its outer side and take them up to a VBP track on Metal3
+    vbp_x, vbp_ends = 7.5, []
+    for bar in ((i0_top + 12.15, i0_top + 12.55), (i0_bottom - 0.55, i0_bottom - 0.15)):
+        dac.rect("GatPoly", wide_pads[0] + 0.34, bar[0], wide_pads[7] + 10.34, bar[1])
+        point = (vbp_x, (bar[0] + bar[1]) / 2)
+        dac.device("pc", *point)
+        patch("Metal1", point, 0.4)
+        via(point, "Metal3")
+        vbp_ends.append(point)
+    dac.wire("Metal3", vbp_ends, width=0.2)
 
     # Unit rows above and below, each bit mirrored about the reference
     bits = dac_bits()
@@ -759,46 +778,132 @@ def draw_dac():
             else:
                 patch("Metal2", (track, ys[0] + 0.15))
 
-    # Gate columns of each group, with a VBP bar on the far side and dummy gates tied at the near side
-    vbp_bars = []
-    for (low, high), outer in zip(groups, (1, -1)):
+    def gate_columns(low, high, outer, dx=0.0):
+        """Gate columns over a group of unit rows, a VBU bar on the far side and dummy gates tied at the near side."""
         for k in range(9):
-            dac.rect("GatPoly", pads[k] + 0.37, low - 0.11, pads[k] + 10.37, high + 0.41)
+            dac.rect("GatPoly", dx + pads[k] + 0.37, low - 0.11, dx + pads[k] + 10.37, high + 0.41)
         if outer > 0:
-            bar, near, i0_edge = (high + 0.4, high + 0.8), low - 0.6, i0_top
+            bar, near = (high + 0.4, high + 0.8), low - 0.6
         else:
-            bar, near, i0_edge = (low - 0.5, low - 0.1), high + 0.9, i0_bottom + 12.0
-        dac.rect("GatPoly", pads[0] + 0.37, bar[0], pads[8] + 10.37, bar[1])
-        for k in range(8):
-            dac.rect("GatPoly", wide_pads[k] + 0.34, min(bar[0], i0_edge), wide_pads[k] + 10.34, max(bar[1], i0_edge))
-        vbp_bars.append((8.5, (bar[0] + bar[1]) / 2))
+            bar, near = (low - 0.5, low - 0.1), high + 0.9
+        dac.rect("GatPoly", dx + pads[0] + 0.37, bar[0], dx + pads[8] + 10.37, bar[1])
         for x1, contact_x, rail in ((-10.58, -10.0, left_rail), (pads[9] + 0.37, pads[10] - 1.0, right_rail)):
-            dac.rect("GatPoly", x1, min(low - 0.11, near), x1 + 10.0, max(high + 0.41, near))
+            dac.rect("GatPoly", dx + x1, min(low - 0.11, near), dx + x1 + 10.0, max(high + 0.41, near))
             contact_y = near + 0.15 if outer > 0 else near - 0.15
-            dac.device("pc", contact_x, contact_y)
-            dac.rect("Metal1", min(rail, contact_x) - 0.08, contact_y - 0.08, max(rail, contact_x) + 0.16, contact_y + 0.08)
-    for point in vbp_bars:
+            dac.device("pc", dx + contact_x, contact_y)
+            dac.rect("Metal1", dx + min(rail, contact_x) - 0.08, contact_y - 0.08, dx + max(rail, contact_x) + 0.16, contact_y + 0.08)
+        point = (dx + 8.5, (bar[0] + bar[1]) / 2)
         dac.device("pc", *point)
         via(point)
         patch("Metal1", point, 0.4)
-    dac.wire("Metal2", vbp_bars, width=0.2)
+        return point
 
-    # Dummy rows top and bottom, gates joined by a bar and tied to VDD
+    # Gate columns of each group, the two VBU bars joined on Metal2
+    vbu_bars = [gate_columns(low, high, outer) for (low, high), outer in zip(groups, (1, -1))]
+    dac.wire("Metal2", vbu_bars, width=0.2)
+
+    # Unit diode in 28 rows either side of the copy, with the bits' unit, pads and row pitch. Magic
+    # extracts each finger of a multi-finger PCell as a device of its own, so nine ng=56 PCells would
+    # give the same 504 devices in a row 585 um long, with neighbours unlike the bits'.
+    diode_rows = [16.5 + ROW_PITCH * index for index in range(28)]
+    diode_rows += [2 * centre - y - 0.3 for y in diode_rows]
+    for y in diode_rows:
+        unit_row(y, dx=shift)
+        for k in range(9):
+            track = shift + pads[k] + 1.0
+            dac.rect("Metal1", shift + pads[k] + 0.07, y + 0.05, track, y + 0.25)
+            via((track, y + 0.15))
+    for k in range(1, 9):
+        track = shift + pads[k] + 1.0
+        dac.rect("Metal2", track - 0.1, min(diode_rows) + 0.15, track + 0.1, max(diode_rows) + 0.15)
+    diode_bars = [gate_columns(diode_rows[0], diode_rows[27], 1, shift), gate_columns(diode_rows[-1], diode_rows[28], -1, shift)]
+
+    # Diode's drain track to both of its bars and down to the turnaround
+    drain_x = shift + pads[0] + 1.0
+    turnaround_x, turnaround_top = shift + 0.85, -29.8
+    dac.wire("Metal2", [diode_bars[0], (drain_x, diode_bars[0][1]), (drain_x, turnaround_top - 0.3)], width=0.2)
+    dac.wire("Metal2", [diode_bars[1], (drain_x, diode_bars[1][1])], width=0.2)
+    dac.device("v1", drain_x, turnaround_top - 0.3)
+
+    # Join the bits' VBU to the diode's on Metal3
+    link = 15.0
+    for x in (vbu_bars[0][0], drain_x):
+        dac.device("v2", x, link)
+    dac.wire("Metal3", [(vbu_bars[0][0], link), (drain_x, link)], width=0.2)
+
+    # Copy of the reference diode between the diode's halves, its gates on a bar above it
+    wide_row(0.0, 1, shift)
+    dac.rect("GatPoly", shift + wide_pads[0] - 0.2, 12.15, shift + wide_pads[7] + 10.34, 12.55)
+    copy_gate = (shift + wide_pads[0] + 1.2, 12.35)
+    dac.device("pc", *copy_gate)
+    patch("Metal1", copy_gate, 0.4)
+    via(copy_gate, "Metal3")
+    dac.wire("Metal3", [(vbp_x, copy_gate[1]), copy_gate], width=0.2)
+
+    # NMOS turnaround below the diode in one row of shared diffusions, from C at the VBU end through
+    # B1 to B4, the VSS pad and A4 to A1 to K at the VBC end
+    for k in range(10):
+        dac.device("turnaround", turnaround_x + WIDE_PITCH * k, turnaround_top - 16.0)
+
+    # Cascode gates on Metal3 from the copy's drain, K tied to its own drain
+    copy_drain = (shift + wide_pads[0] + 0.15, 1.0)
+    via(copy_drain, "Metal3")
+    cascode_gates = [(copy_drain[0], turnaround_top + 0.35), (turnaround_x + WIDE_PITCH * 9 + 5.0, turnaround_top + 0.35)]
+    for k, gate in zip((0, 9), cascode_gates):
+        x = turnaround_x + WIDE_PITCH * k
+        dac.rect("GatPoly", x + 0.34, turnaround_top + 0.15, x + 10.34, turnaround_top + 0.6)
+        dac.device("pc", *gate)
+        patch("Metal1", gate, 0.4)
+        via(gate, "Metal3")
+    dac.wire("Metal3", [copy_drain, cascode_gates[0], cascode_gates[1]], width=0.2)
+    strip = turnaround_x + WIDE_PITCH * 10 + 0.15
+    dac.rect("Metal1", strip - 0.08, turnaround_top - 0.5, strip + 0.08, cascode_gates[1][1] + 0.08)
+    dac.rect("Metal1", cascode_gates[1][0], cascode_gates[1][1] - 0.08, strip + 0.08, cascode_gates[1][1] + 0.08)
+
+    # VBD bar under A and B, tied to the drain of A1
+    bottom = turnaround_top - 16.0
+    dac.rect("GatPoly", turnaround_x + WIDE_PITCH + 0.34, bottom - 0.55, turnaround_x + WIDE_PITCH * 8 + 10.34, bottom - 0.15)
+    vbd = (turnaround_x + WIDE_PITCH * 8 + 5.0, bottom - 0.35)
+    dac.device("pc", *vbd)
+    strip = turnaround_x + WIDE_PITCH * 9 + 0.15
+    dac.rect("Metal1", strip - 0.08, vbd[1] - 0.08, strip + 0.08, bottom + 0.5)
+    dac.rect("Metal1", vbd[0] - 0.13, vbd[1] - 0.08, strip + 0.08, vbd[1] + 0.08)
+
+    # Substrate tie above the turnaround, joined to its VSS pad
+    dac.device("turnaround_tap", 106.0, turnaround_top + 0.8)
+    strip = turnaround_x + WIDE_PITCH * 5 + 0.15
+    dac.rect("Metal1", strip - 0.08, turnaround_top - 0.5, strip + 0.08, turnaround_top + 1.3)
+    turnaround_vss = (107.0, turnaround_top + 1.3)
+    via(turnaround_vss, "Metal3")
+
+    # Dummy rows at the ends of both arrays, gates joined by a bar and tied to VDD
     top_dummy, bottom_dummy = 54.5, 2 * centre - 54.5 - 0.3
-    for y, bar in ((top_dummy, (top_dummy + 0.38, top_dummy + 0.8)), (bottom_dummy, (bottom_dummy - 0.5, bottom_dummy - 0.08))):
-        unit_row(y, dummy=True)
-        dac.rect("GatPoly", -10.58, bar[0], pads[9] + 10.37, bar[1])
-        contact = (pads[9] + 5.0, (bar[0] + bar[1]) / 2)
+    diode_top = 36.9
+    ends = ((top_dummy, 1, 0.0), (bottom_dummy, -1, 0.0), (diode_top, 1, shift), (2 * centre - diode_top - 0.3, -1, shift))
+    for y, outer, dx in ends:
+        bar = (y + 0.38, y + 0.8) if outer > 0 else (y - 0.5, y - 0.08)
+        unit_row(y, dummy=True, dx=dx)
+        dac.rect("GatPoly", dx - 10.58, bar[0], dx + pads[9] + 10.37, bar[1])
+        contact = (dx + pads[9] + 5.0, (bar[0] + bar[1]) / 2)
         dac.device("pc", *contact)
         dac.rect("Metal1", contact[0] - 0.13, min(y + 0.05, contact[1]), contact[0] + 0.13, max(y + 0.25, contact[1]))
 
-    # Well ties, each 20 um or less from every PMOS
+    # Well ties, each 20 um or less from every PMOS, the middle two across both columns
     tap_left = -33.0
-    for y in (52.7, 2 * centre - 53.7, 13.3, 2 * centre - 14.3):
+    for y in (52.7, 2 * centre - 53.7):
         dac.device("well_tap", tap_left, y)
+    for y in (13.3, 2 * centre - 14.3):
+        dac.device("long_tap", tap_left, y)
+    # Start the diode's own ties 1.5 um clear of the corners where the two wells meet, because the kit
+    # derives nBuLay from the well and the ties' drawn nBuLay would leave a notch under NBL.b there
+    for y in (diode_top + 1.5, 2 * centre - diode_top - 2.5):
+        dac.device("diode_tap", 106.3, y)
     for x in (left_rail, right_rail):
-        dac.rect("Metal1", x, 2 * centre - 53.7, x + 0.16, 53.7)
+        dac.rect("Metal1", x, bottom_dummy, x + 0.16, top_dummy + 0.3)
+    for x in (shift + left_rail, shift + right_rail):
+        dac.rect("Metal1", x, 2 * centre - diode_top - 2.5, x + 0.16, diode_top + 2.5)
     dac.rect("NWell", -33.8, bottom_dummy - 1.0, pads[10] + 1.0, top_dummy + 1.0)
+    dac.rect("NWell", pads[10] + 1.0, 2 * centre - diode_top - 2.8, shift + pads[10] + 1.0, diode_top + 2.8)
 
     # Steering and dump switches at the left, one row for each bit
     steer_x, dump_x, ix_x, vss_x = -56.0, -32.0, -57.5, -13.0
@@ -836,7 +941,11 @@ def draw_dac():
     via((-45.0, -1.3), "Metal3")
     dac.wire("Metal3", [(-45.0, -1.3), (vss_x, -1.3)], width=0.2)
     dac.device("v2", vss_x, -1.3)
-    dac.wire("Metal2", [(vss_x, -1.3), (vss_x, lines[0] + 0.65)], width=0.2)
+    dac.wire("Metal2", [(vss_x, -41.0), (vss_x, lines[0] + 0.65)], width=0.2)
+
+    # VSS to the turnaround's tie, under the VBP track's end
+    dac.device("v2", vss_x, -41.0)
+    dac.wire("Metal3", [(vss_x, -41.0), (turnaround_vss[0], -41.0), turnaround_vss], width=0.2)
 
     # Tie VBP to IREF through R1, a kit resistor in the substrate
     dac.device("r1", -61.0, 5.0)
@@ -847,12 +956,11 @@ def draw_dac():
     dac.wire("Metal3", [(-60.75, iref[1]), iref], width=0.2)
     dac.wire("Metal2", [(-60.75, 4.72), (-60.75, -8.0)], width=0.2)
     dac.device("v2", -60.75, -8.0)
-    dac.wire("Metal3", [(-60.75, -8.0), (8.5, -8.0)], width=0.2)
-    dac.device("v2", 8.5, -8.0)
+    dac.wire("Metal3", [(-60.75, -8.0), (vbp_x, -8.0)], width=0.2)
 
     # Label the ports
     dac.label("IREF", "Metal1", *iref)
-    dac.label("VBP", "Metal1", *vbp_bars[0])
+    dac.label("VBP", "Metal1", *vbp_ends[0])
     dac.label("IX", "Metal2", ix_x, 0.0)
     dac.label("VSS", "Metal2", vss_x, 0.0)
     dac.label("VDD", "Metal1", left_rail + 0.08, 20.0)

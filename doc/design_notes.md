@@ -279,6 +279,45 @@ hold (fold rows met), and the steered-starver ring of the second circuit, which 
 is the design's answer to it. The copy ratio from M2 to the ring's copy stays between 1.0006 and 1.0052 at
 every corner and crossing, inside the budget's 1.00 +/- 0.01.
 
+**Fold at slow silicon hot and fast silicon cold.** The locked corners pair slow silicon with cold and fast
+with hot, where process and temperature partly cancel. At the two other pairings code 63 ran 1.436 to 1.478
+clocks at ss, 1.08 V, 85 C with wcs passives and 1.945 to 2.008 clocks at ff, 1.32 V, -40 C with bcs
+passives, over 16 samples each (`signoff run signoff/fdsm_fold_temp.toml` on 5683935, extracted core). A DC
+operating point of the front end at code 63 and 0.6 V (scratch deck, schematic) split M2's current by source.
+The DAC's bit units gave 0.835 uA at ss_hot and 1.228 uA at ff_cold against 0.970 uA at tt, I0 moved by
+1.5 to 3.7%, and the input's share by 0.15 to 0.33 uA. The units were 0.155 um fingers taking their gate
+from the 12 um reference diode, and the narrow device's current per square moves against the wide one with
+temperature and process (-15% at tt from -40 to 85 C, code 32). The lever that the plan names for the
+temperature term, V_D's temperature coefficient or the replica's density, was not used, because it moves
+the charge per period. At the calibrated code the swing follows 1/(R_in Q) and the INL at ss_cold follows
+the swing, and the swing (0.258) and INL (0.249%) at ss_cold sit within 4% of their limits.
+
+The bits now take their gate (VBU) from a diode of 56 of their own units, fed with an exact copy of IREF
+(the reference diode's 12u/10u finger) through an NMOS turnaround, and the units carry 16.1 to 17.5 nA at the
+five corners where they carried 13.2 to 19.5 nA. Three steps failed on the way:
+- A turnaround of four 4u/10u NMOS in series ran 7% low at ss_hot, where VBU sits at 0.21 V, under the
+  copy's saturation voltage. At W/L 0.4 it ran 1.1% low there and 4% high at 1.32 V, where VBU sits 0.4 V
+  above the diode. A cascode pair now holds the copy's drain at the diode's (1.000 at tt, ff_hot and
+  ff_cold, 0.984 at ss_hot).
+- The DAC's larger current at code 63 took M2's margin at ff_hot (code 63, 0.9 V) from 7.92 mV to 4.64 mV
+  with 57 units in the diode (`gm_margin`, extracted gm, same tree), against a listed miss that may not
+  worsen by more than a tenth. With the cascode, 59 units kept 7.23 mV but left code 63 at 1.547 clocks at
+  ss_hot, the nominal sample. R4 went from 850 to 867 kOhm, which lifts VX by 4 mV at every corner, so 56
+  units keep 9.47 mV at ff_hot. M1 gives up the same 4 mV, and the control current's INL at code 32 and
+  ff_hot rose from 0.084% to 0.093% of span (`gm_dc`, schematic).
+- The fold deck's operating point at code 63, with R0 held low, failed gmin and source stepping at ff_cold
+  for mismatch sample 12, and the transient operating point left the front end still settling in the
+  window. A leak of 1 pA/V from every node (rshunt=1e12) lets it converge and leaves the other samples'
+  figures unchanged to five digits.
+
+With the DAC on its own unit, `signoff sim` of `fold` over 16 samples gave code 63 at 1.547 to 1.581 clocks at
+ss_hot, 1.870 to 1.923 at ff_cold, 1.585 to 1.626 at ss_cold, 1.698 to 1.740 at tt and 1.747 to 1.793 at
+ff_hot, and code 0 at 1.064 to 1.373 clocks over all five (extracted gm, soft rail and ring). At the
+passives crossings (`runs/crossings.toml`, schematic, nominal seed) code 63 runs 1.7916 clocks with ss
+transistors and bcs passives and 1.4836 with ff transistors and wcs passives, which stays 1.1% short of
+1.5 clocks. At ss_cold the swing is 0.2580 clock and the INL 0.2476% of span at code 47, and the noise
+estimate is 716.5 uVrms (single `signoff sim` runs, extracted). The unit bias adds 2 uA to the supply.
+
 ## Corners on the first circuit
 
 The first circuit's ring, rail and DAC were repaired in place after the second circuit failed to convert.
