@@ -163,7 +163,7 @@ the schematics of an earlier commit, before the blocks were drawn, and have not 
 | gm_margin (fdsm_gm.toml, eight DC sweeps) | 5 s | `signoff run` |
 | ring_alone (fdsm_ring.toml, one 24 us transient of the extracted ring) | 21 s | `signoff run` |
 | softrail_alone (fdsm_softrail.toml, one operating point) | 2 s | `signoff run` |
-| dac_dc (one DC sweep over 64 codes and seven IX sweeps) | 253 s extracted at tt | standalone ngspice on its deck |
+| dac_dc (one DC sweep over 64 codes and seven IX sweeps) | 252 s extracted at tt | `signoff sim` on fdsm_dac.toml |
 | logic (15 model cases) | 1.8 s | `signoff sim`, no corner |
 | reset (7 cases) | 1.4 s | `signoff sim`, no corner |
 | flow (stock flow on two cores, then OpenSTA) | 180 s of CPU, 129 s wall | `signoff sim`, no corner, empty `HOME` |
@@ -219,7 +219,7 @@ other rows have not been run with mismatch.
 The transconductor fdsm_gm is drawn by `layout/draw.py`, a gdstk script that takes its devices from the
 kit's KLayout PCells (library SG13_dev) and places and wires them. `make layout` writes
 `build/gds/fdsm_gm.gds`, and `make plots` draws the picture below from it. R_in and R4 are serpentines of
-16 equal rppd segments (114.5 um and 103.125 um) with a shorted dummy at each end. M2's eight segments sit
+16 equal rppd segments (108.75 um and 105.2 um) with a shorted dummy at each end. M2's eight segments sit
 in one row, and the devices of every stack share their diffusions. The PMOS stacks M5 and M6 share one
 n-well above the NMOS, and VGN, VB1 and VBP run on Metal3 tracks at the left.
 
@@ -227,16 +227,16 @@ n-well above the NMOS, and VGN, VB1 and VBP run on Metal3 tracks at the left.
 
 `signoff run signoff/fdsm_gm.toml -j 2` judges the block on its own. Its row is M2's saturation margin,
 the least of codes 0 and 63 at inputs 0.3 and 0.9 V, from the DC testbench `benches/gm_margin.sp` on the
-extracted netlist. One run on this tree gave the figures below and ended in `SIGNOFF OPEN`, because the
-row fails at ff_hot and is on the pending list. The run took 18 s on two cores.
+extracted netlist. One run on commit 0b65ab5 gave the figures below and ended in `SIGNOFF OPEN`, because
+the row fails at ff_hot and is on the pending list. The run took 14 s on three cores.
 
 | Check | Result |
 |---|---|
 | Area | 11421 um^2 (120.1 by 95.1 um) |
-| DRC (KLayout deck, one thread) | no violation, 12 s of CPU |
+| DRC (KLayout deck, one thread) | no violation, 6 s |
 | LVS | 35 devices and 6 ports match, about 1 s |
-| Extraction | 730 fF of wiring capacitance, about 1 s |
-| m2_margin (at least 50 mV) | 61.5 mV at tt, 111.6 mV at ss_cold, 9.9 mV at ff_hot |
+| Extraction | 722 fF of wiring capacitance, about 1 s |
+| m2_margin (at least 50 mV) | 62.3 mV at tt, 113.1 mV at ss_cold, 9.5 mV at ff_hot |
 
 LVS merges the series segments and drops the shorted dummies, so the schematic keeps one device for each
 resistor. Note that every segment adds its own contact heads, so the extracted R_in is 0.23% above the
@@ -307,26 +307,28 @@ about 10 mV to spare, since extraction moves the figure by less than 0.1 mV.
 The serpentine's contact heads raise V_D and VRAIL by about 2 mV against the schematic.
 
 The DAC fdsm_dac is drawn by the same script as rows of unit fingers (0.155u/10u, nine in series) placed
-by bit around the reference row, with the 12u/10u reference diode and I0 in the middle. Its extracted
-netlist holds 567 unit fingers as separate devices, where the schematic has 54 multi-finger ones, so the
-converter's benches keep the schematic DAC (see `signoff/pending`).
+by bit around the reference row, with the 12u/10u reference diode and I0 in the middle. The bits take their
+gate from a diode of 56 rows of the same unit, which sits in a second column to the right with the copy of
+the reference diode that feeds it, and the NMOS turnaround and cascode pair in one row at its foot. Its
+extracted netlist holds 1071 unit fingers as separate devices, where the schematic has 63 multi-finger
+ones, so the converter's benches keep the schematic DAC (see `signoff/pending`).
 
 ![fdsm_dac layout](doc/plots/fdsm_dac_layout.png)
 
-`signoff run signoff/fdsm_dac.toml` judges the DAC on its own and ended in `SIGNOFF PASS` on commit 445abf4
-(27 minutes of wall time and 52 minutes of CPU with other runs sharing the machine). Its row is the weight
-of bit 5 from `benches/dac_dc.sp` on the extracted array, a step that a unit lost from the array moves by
-a whole LSB.
+`signoff run signoff/fdsm_dac.toml -j 4` judges the DAC on its own and ended in `SIGNOFF PASS` on commit
+0b65ab5 (4.7 minutes of wall time and 12.4 minutes of CPU). Its row is the weight of bit 5 from
+`benches/dac_dc.sp` on the extracted array, a step that a unit lost from the array moves by a whole LSB.
 
 | Figure (extracted DAC, IX at 0.39 V) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| bit5_weight (31.5 to 32.5 LSB) | 32.0005 | 32.0006 | 32.0004 |
-| I0 (uA) | 1.958 | 1.985 | 1.893 |
-| LSB (nA) | 15.52 | 14.92 | 16.13 |
-| Worst DNL (LSB) | 0.0013 | 0.0011 | 0.0014 |
-| Least saturation margin of I0 and the bits above 0.5 V at IX (mV) | 303 | 96 | 396 |
+| bit5_weight (31.5 to 32.5 LSB) | 32.0005 | 32.0007 | 32.0007 |
+| I0 (uA) | 1.955 | 1.985 | 1.880 |
+| LSB (nA) | 17.29 | 17.50 | 16.55 |
+| Worst DNL (LSB) | 0.0011 | 0.0009 | 0.0012 |
+| Least saturation margin of I0 and the bits above 0.5 V at IX (mV) | 290 | 90 | 390 |
 
-The area is 16543 um^2 and the wiring adds 1457 fF. The planted fault `dac_bit5_weight` is caught by LVS.
+The area is 28848 um^2 (283.2 by 101.9 um) and the wiring adds 2157 fF. DRC finds no violation, and LVS
+matches 110 devices and 11 ports. The planted fault `dac_bit5_weight` is caught by LVS.
 
 Note that the kit's Magic rules count the area of every MOS gate as poly wiring to the substrate
 (87 aF/um^2), on top of the gate capacitance that the device model already holds. This gives 84 of the

@@ -188,9 +188,10 @@ its schematic.
 
 | Drawn block | Area | Size | Block row |
 |---|---|---|---|
-| fdsm_gm | 11421 um^2 | 120.1 by 95.1 um | m2_margin 61.5, 111.6 and 9.9 mV at tt, ss_cold and ff_hot (at least 50 mV, fails at ff_hot) |
+| fdsm_gm | 11421 um^2 | 120.1 by 95.1 um | m2_margin 62.3, 113.1 and 9.5 mV at tt, ss_cold and ff_hot (at least 50 mV, fails at ff_hot) |
 | fdsm_ring | 2751 um^2 | 85.6 by 32.1 um | ring_f 1.566, 1.509 and 1.247 MHz (1.2 to 1.65 MHz) |
 | fdsm_softrail | 14603 um^2 | 170.1 by 85.8 um | rail_over_setpoint 394.8, 471.6 and 310.1 mV (300 to 485 mV) |
+| fdsm_dac | 28848 um^2 | 283.2 by 101.9 um | bit5_weight 32.0005, 32.0007 and 32.0007 LSB (31.5 to 32.5 LSB) |
 
 Each block has no DRC violation and matches its schematic in LVS. These figures come from single
 `signoff run` runs of each block's configuration, as given in the README.
@@ -222,9 +223,8 @@ Each item below is open. All but the passives crossing are rows, cells or faults
 |---|---|
 | cal_clocks, cal_density, main_corners | The whole-circuit deck stops with "timestep too small" at 400.5 us at ss_cold, after the search (240 clocks, code 52 in its waveform) and 8 clocks into the 0.3 V window. |
 | noise | 510.4 to 716.0 uVrms. The ring's PMOS diode, the small switched starvers and the diode's copy set it. |
-| m2_margin (fdsm_gm) | At ff_hot M2 keeps only 9.9 mV over its saturation voltage at code 63 and 0.9 V. The fix needs a PMOS follower, which only the second circuit has. |
+| m2_margin (fdsm_gm) | At ff_hot M2 keeps only 9.5 mV over its saturation voltage at code 63 and 0.9 V. The fix needs a PMOS follower, which only the second circuit has. |
 | sndr, sndr_stretch | 45.15 dB on the model at ss_cold, where the curve alone gives 48.14 dB from the 0.249% INL and the noise estimate is 716 uVrms. |
 | droop_copy_open (planted fault) | It lowers the model's curve-alone SNDR by 5.3 dB at tt, but the sndr row already fails at ss_cold without it, so it catches nothing. |
-| Fold at the temperature crossings | At ss, 1.08 V, 85 C code 63 stays below 1.5 clocks (1.436 to 1.478 over 16 samples), so calibration ends at code 63 off centre. At ff, 1.32 V, -40 C code 63 exceeds 2.0 clocks at some mismatch samples (2.008). Both figures come from one run of `signoff run signoff/fdsm_fold_temp.toml` on commit 5683935 (extracted). |
-| Passives crossing (outside the locked corners) | With fast transistors at 85 C and 1.32 V and slow passives, code 63 gives 1.467 clocks, so calibration can not reach 1.5 clocks (`make crossings`, schematic, nominal seed). The rppd corner moves R_in and R_D the same way, and the two terms add. |
-| fdsm_dac layout in the converter | The extracted array's 567 unit fingers would be separate devices in every converter deck, so the benches keep the DAC's schematic. |
+| Passives crossing (outside the locked corners) | With fast transistors at 85 C and 1.32 V and slow passives, code 63 gives 1.484 clocks, so calibration can not reach 1.5 clocks (`fold` on `runs/crossings.toml`, schematic, nominal seed, commit 0b65ab5). The rppd corner moves R_in and R_D the same way, and the two terms add. |
+| fdsm_dac layout in the converter | The extracted array's 1071 unit fingers would be separate devices in every converter deck, so the benches keep the DAC's schematic. |
