@@ -1,6 +1,6 @@
 # Linearity plot
-# Data: signoff sim signoff/fdsm.toml linearity at tt, ss_cold and ff_hot on commit 0d872fb with the bench's table
-# output added (extracted gm, soft rail and ring), the ss_cold levels deck rerun on its own after the time-out
+# Data: signoff sim signoff/fdsm.toml linearity at tt, ss_cold and ff_hot in the run of .ci/run on a fresh clone of
+# commit 75d6732 (extracted gm, soft rail and ring)
 
 import argparse
 import sys

@@ -1,5 +1,6 @@
 # Model spectrum plot
-# Data: signoff sim signoff/fdsm.toml model --corner tt on commit 2c7b40c, the model's sine record with noise
+# Data: signoff sim signoff/fdsm.toml model --corner tt in the run of .ci/run on a fresh clone of commit 75d6732,
+# the model's sine record with noise
 # (real-number model fitted to the extracted gm, soft rail and ring)
 
 import argparse

@@ -42,8 +42,8 @@ schematic. Every figure in the table comes from one run of `.ci/run` on a fresh 
 
 | Row | Limit | tt | ss_cold | ff_hot | From | Status |
 |---|---|---|---|---|---|---|
-| fold_code0 (clk, 16 seeds) | 1.0 to 1.5 | 1.177 to 1.220 | 1.123 to 1.163 | 1.209 to 1.254 | extracted gm, soft rail and ring | met |
-| fold_code63 (clk, 16 seeds) | 1.5 to 2.0 | 1.642 to 1.694 | 1.521 to 1.567 | 1.726 to 1.782 | extracted gm, soft rail and ring | fails at ss, 85 C and ff, -40 C |
+| fold_code0 (clk, 16 seeds) | 1.0 to 1.5 | 1.179 to 1.214 | 1.124 to 1.157 | 1.213 to 1.253 | extracted gm, soft rail and ring | met |
+| fold_code63 (clk, 16 seeds) | 1.5 to 2.0 | 1.698 to 1.740 | 1.585 to 1.626 | 1.747 to 1.793 | extracted gm, soft rail and ring | met |
 | cal_clocks (clk) | at most 256 | 240 | no figure (deck stopped at 400.5 us; 240 in its waveform) | 240 | extracted gm, soft rail and ring | pending |
 | cal_density | 0.44 to 0.56 | 0.516 (code 38) | no figure (0.516 at code 52 in its waveform) | 0.500 (code 30) | extracted gm, soft rail and ring | pending |
 | swing (clk) | 0.25 to 0.40 | 0.323 (code 39) | 0.258 (code 55) | 0.383 (code 31) | extracted gm, soft rail and ring | met |
@@ -59,10 +59,9 @@ schematic. Every figure in the table comes from one run of `.ci/run` on a fresh 
 | model_agreement (% of swing) | at most 2 | 0.0196 | 0.0142 | 0.0519 | model against extracted gm, soft rail and ring | met |
 
 The fold rows are also judged at ss, 1.08 V, 85 C with slow passives and at ff, 1.32 V, -40 C with fast
-passives (`signoff/fdsm_fold_temp.toml`, 16 samples each, extracted gm, soft rail and ring). One run of
-that configuration on commit 5683935 gave code 0 at 1.063 to 1.098 and 1.327 to 1.379 clocks and code 63
-at 1.436 to 1.478 and 1.945 to 2.008 clocks, so fold_code63 fails at both, and calibration at ss, 85 C
-ends at code 63 off centre.
+passives (`signoff/fdsm_fold_temp.toml`, 16 samples each, extracted gm, soft rail and ring), in the same
+CI run. Code 0 gave 1.064 to 1.093 and 1.328 to 1.373 clocks, and code 63 gave 1.547 to 1.581 and 1.870
+to 1.923 clocks, so both rows are met there (`SIGNOFF PASS`).
 
 The whole-circuit deck holds reset for 64 clocks, calibrates, and then converts 0.6 V for 64 clocks and
 0.3 V and 0.9 V for 64 clocks each, 16 clocks after each step. At tt the search went 32, 48, 40, 36, 38,

@@ -57,7 +57,9 @@ the logic supply.
 | Reset | held 64 clocks after power-up |
 
 Every row is judged at three corners of process, supply and temperature. The fold rows are also
-judged at ss, 1.08 V, 85 C and ff, 1.32 V, -40 C, where they fail. Passives follow the transistors.
+judged at ss, 1.08 V, 85 C and ff, 1.32 V, -40 C, where code 0 runs 1.064 to 1.093 and 1.328 to 1.373
+clocks and code 63 runs 1.547 to 1.581 and 1.870 to 1.923 clocks over 16 samples (extracted, CI). Passives
+follow the transistors.
 
 | Corner | Process | VDD | Temperature | Resistors, capacitors, HBT |
 |---|---|---|---|---|
@@ -74,8 +76,8 @@ otherwise, a figure comes from the run of `.ci/run` on a fresh clone of commit 4
 
 | Row | Limit | tt | ss_cold | ff_hot | From | Run | Status |
 |---|---|---|---|---|---|---|---|
-| fold_code0, 16 seeds (clk) | 1.0 to 1.5 | 1.177 to 1.220 | 1.123 to 1.163 | 1.209 to 1.254 | extracted | CI | met |
-| fold_code63, 16 seeds (clk) | 1.5 to 2.0 | 1.642 to 1.694 | 1.521 to 1.567 | 1.726 to 1.782 | extracted | CI | fails at ss, 85 C and ff, -40 C |
+| fold_code0, 16 seeds (clk) | 1.0 to 1.5 | 1.179 to 1.214 | 1.124 to 1.157 | 1.213 to 1.253 | extracted | CI | met |
+| fold_code63, 16 seeds (clk) | 1.5 to 2.0 | 1.698 to 1.740 | 1.585 to 1.626 | 1.747 to 1.793 | extracted | CI | met |
 | cal_clocks (clk) | at most 256 | 240 | no figure (deck stopped at 400.5 us) | 240 | extracted | CI | pending |
 | cal_density | 0.44 to 0.56 | 0.516 (code 38) | no figure | 0.500 (code 30) | extracted | CI | pending |
 | swing (clk) | 0.25 to 0.40 | 0.323 (code 39) | 0.258 (code 55) | 0.383 (code 31) | extracted | CI | met |
@@ -112,22 +114,18 @@ the running ring at the trimmed code, converted by the second-order relation.
 ![Ring frequency and linearity over the corners](plots/linearity.png)
 
 The plot shows the ring frequency at the trimmed code over the input span, and its deviation from the
-best-fit line, at the three corners. It comes from single runs of the linearity testbench
-(`signoff sim signoff/fdsm.toml linearity --corner C`) on commit 0d872fb with the bench's table output
-added, on the extracted transconductor, soft rail and ring. At ss_cold that run stopped at its 30-minute
-time-out during the input levels, so the levels deck it had written was run again on its own in ngspice,
-at the code that its trim search had found. The runs took 1517 s of CPU at tt, 1253 s at ff_hot, and
-359 s for the trim plus 1628 s for the levels at ss_cold, with other simulations sharing the machine.
+best-fit line, at the three corners. It comes from the linearity testbench in the run of `.ci/run` on a
+fresh clone of commit 75d6732, on the extracted transconductor, soft rail and ring.
+`doc/plots/linearity.py` gathers the run tables and draws it.
 
 | Corner | Trimmed code | Ring at 0.3 / 0.6 / 0.9 V (clk) | Swing (clk) | INL (% of span) |
 |---|---|---|---|---|
-| tt | 39 | 1.3313 / 1.4930 / 1.6540 | 0.323 | 0.071 |
-| ss_cold | 55 | 1.3653 / 1.4954 / 1.6233 | 0.258 | 0.248 |
-| ff_hot | 31 | 1.3017 / 1.4942 / 1.6847 | 0.383 | 0.195 |
+| tt | 35 | 1.3299 / 1.4918 / 1.6529 | 0.323 | 0.080 |
+| ss_cold | 47 | 1.3638 / 1.4938 / 1.6218 | 0.258 | 0.248 |
+| ff_hot | 30 | 1.3010 / 1.4945 / 1.6856 | 0.385 | 0.223 |
 
-These runs wait 8 us at each level. The CI run on commit 86845f3 waited less, and its INL differs at
-ss_cold (0.256) and ff_hot (0.182). The curve bows downwards at both ends of the span at every corner,
-and at ss_cold the margin to the limit is under 0.01% of span.
+The curve bows downwards at both ends of the span at every corner, and at ss_cold the margin to the limit
+is 0.0024% of span.
 
 `make datasheet-plots` draws the plot again from `doc/plots/linearity.txt`, which holds the figures above.
 
@@ -136,10 +134,9 @@ and at ss_cold the margin to the limit is under 0.01% of span.
 ![Model bitstream spectrum at tt](plots/spectrum.png)
 
 The plot shows the spectrum of the model's bitstream for a -1 dBFS sine at 250.8 Hz over 2^20 clocks,
-from the model bench's record at tt (`signoff sim signoff/fdsm.toml model --corner tt` on commit 2c7b40c,
-the model fitted to the extracted transconductor, soft rail and ring). It reads 49.10 dB SNDR in the 1 kHz
-band. The noise floor in the band is the noise bench's flicker estimate, and above the band the
-quantization noise rises at 20 dB a decade. With its noise off, the model gives 59.68 dB from the curve
+from the model bench's record at tt in the run of `.ci/run` on a fresh clone of commit 75d6732 (the model
+fitted to the extracted transconductor, soft rail and ring). It reads 49.15 dB SNDR in the 1 kHz band. The noise floor in the band is the noise bench's flicker estimate, and above the band the
+quantization noise rises at 20 dB a decade. With its noise off, the model gives 60.53 dB from the curve
 alone. `doc/plots/spectrum.py` reduces the record to `doc/plots/spectrum.txt` and draws the plot.
 
 ## Calibration and reset
