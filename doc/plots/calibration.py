@@ -1,5 +1,6 @@
 # Calibration trace
-# Data: signoff sim signoff/fdsm.toml convert --corner tt on commit 0d872fb (extracted gm, soft rail and ring)
+# Data: signoff sim signoff/fdsm.toml convert --corner tt in the run of .ci/run on a fresh clone of commit 75d6732
+# (extracted gm, soft rail and ring); that run stopped at 477.5 us
 
 import argparse
 import sys
@@ -17,8 +18,8 @@ CLOCK_S = 1e-6
 WINDOW = 32
 BITS = [f"v(d{bit})" for bit in range(6)]
 COLUMNS = ["time", "v(vdd)", "v(clk)", "v(rst_n)", "v(bs)", "v(done)"] + BITS
-# Host input after calibration, from the bench's sequence (clock edge where each level starts)
-LEVELS = ((312, "0.6 V"), (456, "0.3 V"), (536, "0.9 V"))
+# Counting windows after calibration, as in benches/convert_post.py (clock edge where each window starts)
+LEVELS = ((312, "0.6 V"), (392, "0.3 V"), (472, "0.9 V"))
 
 
 def reduce(wave, source):

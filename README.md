@@ -38,25 +38,27 @@ replace their schematics in every bench of `signoff/fdsm.toml`. The DAC is drawn
 but the converter's benches keep its schematic (see Layout). The level shifter and counter are schematics
 with junction areas, and the wiring between blocks is an estimate, so signoff calls these rows met on the
 schematic. Every figure in the table comes from one run of `.ci/run` on a fresh clone of commit
-4db4a23, with an empty `HOME`. Rows marked pending stand in `signoff/pending` with their reasons.
+75d6732, with an empty `HOME`, whose fault stage was stopped after its spec stage had ended. The run on
+fb5f4b2, with the same circuit and benches, stopped its tt and ss_cold decks at the same points. Rows
+marked pending stand in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss_cold | ff_hot | From | Status |
 |---|---|---|---|---|---|---|
 | fold_code0 (clk, 16 seeds) | 1.0 to 1.5 | 1.179 to 1.214 | 1.124 to 1.157 | 1.213 to 1.253 | extracted gm, soft rail and ring | met |
 | fold_code63 (clk, 16 seeds) | 1.5 to 2.0 | 1.698 to 1.740 | 1.585 to 1.626 | 1.747 to 1.793 | extracted gm, soft rail and ring | met |
-| cal_clocks (clk) | at most 256 | 240 | no figure (deck stopped at 400.5 us; 240 in its waveform) | 240 | extracted gm, soft rail and ring | pending |
-| cal_density | 0.44 to 0.56 | 0.516 (code 38) | no figure (0.516 at code 52 in its waveform) | 0.500 (code 30) | extracted gm, soft rail and ring | pending |
-| swing (clk) | 0.25 to 0.40 | 0.323 (code 39) | 0.258 (code 55) | 0.383 (code 31) | extracted gm, soft rail and ring | met |
-| inl (% of span) | at most 0.25 | 0.0734 (code 39) | 0.2490 (code 55) | 0.1945 (code 31) | extracted gm, soft rail and ring | met |
-| noise (uVrms, .noise estimate) | at most 100 | 599.6 (code 39) | 716.0 (code 55) | 510.4 (code 31) | extracted gm, soft rail and ring | pending |
-| fvf_stability (deg), codes 0 and 63 | at least 45 | 79.2 | 78.9 | 80.3 | schematic halves of gm, extracted rail and ring | met |
-| rail_stability (deg) | at least 45 | 66.7 (code 39) | 76.3 (code 55) | 68.0 (code 31) | extracted gm, soft rail and ring, running ring | met |
-| startup (us) | at most 50 | 30.19 | 33.55 | 34.29 | extracted gm, soft rail and ring | met |
-| power (uW) | at most 40 at tt | 18.69 |  |  | extracted gm, soft rail and ring | met |
-| main_tt (density error) | at most 0.02 | 0 |  |  | extracted gm, soft rail and ring | met |
-| main_corners (density error) | at most 0.02 | 0 | no figure | 0 | extracted gm, soft rail and ring | pending |
-| sndr (dB, model) | at least 46 | 49.20 (code 39) | 45.15 (code 55) | 49.00 (code 31) | model from extracted gm, soft rail and ring | pending |
-| model_agreement (% of swing) | at most 2 | 0.0196 | 0.0142 | 0.0519 | model against extracted gm, soft rail and ring | met |
+| cal_clocks (clk) | at most 256 | no figure (deck stopped at 477.5 us; 240 in its waveform) | no figure (deck stopped at 114.0 us) | 240 | extracted gm, soft rail and ring | pending |
+| cal_density | 0.44 to 0.56 | no figure (0.516 at code 33 in its waveform) | no figure | 0.516 (code 29) | extracted gm, soft rail and ring | pending |
+| swing (clk) | 0.25 to 0.40 | 0.323 (code 35) | 0.258 (code 47) | 0.385 (code 30) | extracted gm, soft rail and ring | met |
+| inl (% of span) | at most 0.25 | 0.0799 (code 35) | 0.2476 (code 47) | 0.2225 (code 30) | extracted gm, soft rail and ring | met |
+| noise (uVrms, .noise estimate) | at most 100 | 599.2 (code 35) | 716.5 (code 47) | 509.4 (code 30) | extracted gm, soft rail and ring | pending |
+| fvf_stability (deg), codes 0 and 63 | at least 45 | 79.1 | 78.8 | 80.3 | schematic halves of gm, extracted rail and ring | met |
+| rail_stability (deg) | at least 45 | 66.7 (code 35) | 76.3 (code 47) | 68.2 (code 30) | extracted gm, soft rail and ring, running ring | met |
+| startup (us) | at most 50 | 32.94 | 32.27 | 31.91 | extracted gm, soft rail and ring | met |
+| power (uW) | at most 40 at tt | no figure (deck stopped at 477.5 us; its own measure reads 21.05) |  |  | extracted gm, soft rail and ring | pending |
+| main_tt (density error) | at most 0.02 | no figure (deck stopped at 477.5 us; 0 in the 0.6 and 0.3 V windows) |  |  | extracted gm, soft rail and ring | pending |
+| main_corners (density error) | at most 0.02 | no figure | no figure | 0 | extracted gm, soft rail and ring | pending |
+| sndr (dB, model) | at least 46 | 49.15 (code 35) | 45.12 (code 47) | 48.66 (code 30) | model from extracted gm, soft rail and ring | pending |
+| model_agreement (% of swing) | at most 2 | 0.0191 | 0.0158 | 0.0440 | model against extracted gm, soft rail and ring | met |
 
 The fold rows are also judged at ss, 1.08 V, 85 C with slow passives and at ff, 1.32 V, -40 C with fast
 passives (`signoff/fdsm_fold_temp.toml`, 16 samples each, extracted gm, soft rail and ring), in the same
@@ -64,17 +66,18 @@ CI run. Code 0 gave 1.064 to 1.093 and 1.328 to 1.373 clocks, and code 63 gave 1
 to 1.923 clocks, so both rows are met there (`SIGNOFF PASS`).
 
 The whole-circuit deck holds reset for 64 clocks, calibrates, and then converts 0.6 V for 64 clocks and
-0.3 V and 0.9 V for 64 clocks each, 16 clocks after each step. At tt the search went 32, 48, 40, 36, 38,
-39 and ended at code 38 after 240 clocks. The densities at 0.3, 0.6 and 0.9 V were 0.688, 0.516 and
-0.344 with no counting error, and the supply took 18.69 uW. At ff_hot the search ended at code 30, and the
-densities were 0.719, 0.500 and 0.313. At ss_cold the deck stops with "timestep too small" at 400.5 us, 8
-clocks into the 0.3 V window, so that corner gives no row figure. Its waveform shows the search done after
-240 clocks at code 52 and 33 ones in the 64-clock mid-scale window (0.516), with no counting error (see
-`doc/design_notes.md` for the attempts at that stop).
+0.3 V and 0.9 V for 64 clocks each, 16 clocks after each step. At ff_hot the search ended at code 29 after
+240 clocks, and the densities at 0.3, 0.6 and 0.9 V were 0.719, 0.516 and 0.313 with no counting error.
+At tt the deck stops with "timestep too small" at 477.5 us, 6 clocks into the 0.9 V window, so that
+corner gives no row figure. Its waveform shows the search go 32, 48, 40, 36, 34, 33 and end at code 33
+after 240 clocks, with 33 ones in the 64-clock mid-scale window (0.516) and 44 at 0.3 V (0.688), each
+with no counting error, and the deck's own measure puts the supply at 21.05 uW at mid-scale. At ss_cold
+the deck stops at 114.0 us, about 50 clocks into the search (see `doc/design_notes.md` for the attempts
+at these stops).
 
 The frequency rows other than the fold rows are taken at the code that the trim search finds, given in
-parentheses. The engine's own pick in the whole-circuit deck lies one to three codes lower (38, 52 and 30),
-because it keeps a bit only when its 32-clock count exceeds 16 ones. The rail margin is the step response
+parentheses. The engine's own pick in the whole-circuit deck lies one or two codes lower (33 at tt and 29
+at ff_hot), because it keeps a bit only when its 32-clock count exceeds 16 ones. The rail margin is the step response
 of the rail's per-period average around the running ring at the trimmed code, converted by the
 second-order relation. The FVF margin is the worst of codes 0 and 63 at inputs 0.3 and 0.9 V, with the
 loop opened between the transconductor's schematic halves, because a drawn block cannot be opened.
@@ -127,29 +130,30 @@ rules themselves, which give 2.7 and 2.1 times the flow's capacitance on this bl
 
 ### Other figures at tt
 
-The rows marked CI come from the run of `.ci/run` on a fresh clone of commit 4db4a23 (extracted gm, soft rail
-and ring). The power split and the VRAIL margin come from single `signoff sim` runs of `power` and `loop` on
+The rows marked CI come from the run of `.ci/run` on a fresh clone of commit 75d6732 (extracted gm, soft rail
+and ring), in which the whole-circuit deck stopped at 477.5 us, 6 clocks into the 0.9 V window. The power split and the VRAIL margin come from single `signoff sim` runs of `power` and `loop` on
 the schematics of an earlier commit, before the blocks were drawn, and have not been repeated since.
 
 | Figure | Value | Run |
 |---|---|---|
 | Power by block: transconductor and DAC, rail and ring, shifter, counter | 5.35, 6.85, 0.08, 0.19 uW (12.5 uW in all) | `power`, earlier schematic run |
-| Ring in the whole circuit at 0.3, 0.6 and 0.9 V (clk) | 1.3125, 1.4844, 1.6562 | `convert`, CI |
-| Densities at 0.3, 0.6 and 0.9 V | 0.688, 0.516, 0.344 | `convert`, CI |
-| Trimmed code at mid-scale | 39 | `swing`, `linearity`, CI |
-| Calibrated code in the whole circuit | 38 | `convert`, CI |
-| Rail average over each 64-clock window at 0.3, 0.6 and 0.9 V | 0.8528, 0.8516, 0.8504 V (2.4 mV of droop over the span) | `convert` waveform, CI |
-| Rail ripple from the ring's edges, peak to peak | 15 to 17 mV | `convert` waveform, CI |
-| RCK rising edges per ring cycle, at 0.3, 0.6 and 0.9 V | 1.0000 each | `convert`, CI |
+| Ring in the whole circuit at 0.3 and 0.6 V (clk) | 1.3125, 1.4844 | `convert`, CI |
+| Densities at 0.3 and 0.6 V | 0.688, 0.516 | `convert`, CI |
+| Trimmed code at mid-scale | 35 | `swing`, `linearity`, CI |
+| Calibrated code in the whole circuit | 33 | `convert`, CI |
+| Rail average over the 64-clock windows at 0.3 and 0.6 V | 0.8516, 0.8504 V | `convert` waveform, CI |
+| Rail ripple from the ring's edges, peak to peak | 15.6 to 17.1 mV | `convert` waveform, CI |
+| RCK rising edges per ring cycle, at 0.3 and 0.6 V | 1.0000 each | `convert`, CI |
 | Ring headroom at 0.9 V | 468 mV | `loop`, CI |
 | VRAIL - V_D - abs(Vtp) | 45 mV | `loop`, earlier schematic run |
-| Relative noise of the ring starvers' mean current, every control-path device | 209 ppm rms, 1 Hz to 1 kHz | `noise`, CI |
+| Relative noise of the ring starvers' mean current, every control-path device | 210 ppm rms, 1 Hz to 1 kHz | `noise`, CI |
 
 ### CPU time of each bench (one corner, one core)
 
 | Bench | CPU time | Run |
 |---|---|---|
-| convert (whole circuit, 537 us) | 4552 s at tt and 4032 s at ff_hot, about 7.5 to 8.5 s a simulated microsecond; at ss_cold 3447 s until it stops at 400.5 us | `signoff sim`, extracted gm, soft rail and ring, machine shared with CI |
+| convert (whole circuit, 537 us) | 4250 s at ff_hot, about 7.9 s a simulated microsecond; 4230 s at tt until it stops at 477.5 us, 1280 s at ss_cold until it stops at 114.0 us | wall time of the single-thread runs in CI on 75d6732, machine shared |
+| fold on `signoff/fdsm_fold_temp.toml` (32 seeds at ss_hot and ff_cold) | 1180 s of wall time for the configuration, about 70 s a seed | CI on 75d6732, machine shared |
 | fold (two short transients; 16 seeds in the row) | about 80 s a seed at ss_cold | `signoff sim`, 16 seeds on four cores |
 | swing (trim search and two levels) | about 5 minutes | `signoff sim`, ff_hot, before KLU |
 | linearity (trim search and 11 levels) | 1392 s at ss_cold | `signoff sim`, machine shared |
@@ -416,26 +420,26 @@ scaled out of the band.
 
 ### Model results
 
-These figures come from the model bench in the run of `.ci/run` on a fresh clone of commit 4db4a23, with
+These figures come from the model bench in the run of `.ci/run` on a fresh clone of commit 75d6732, with
 the extracted gm, soft rail and ring. The curve-alone lines come from the model with its noise off.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Trimmed code, DAC step (clk) | 39, 0.00747 | 55, 0.00624 | 31, 0.00833 |
-| Swing, INL of the 11 fit points (extracted ring) | 0.3226 clk, 0.062% of span | 0.2581 clk, 0.281% of span | 0.3827 clk, 0.172% of span |
-| agree_pct, model against extracted ring at 0.33, 0.63 and 0.87 V | 0.020% of swing | 0.014% of swing | 0.052% of swing |
-| SNDR of the curve alone, 2^20 clocks, -1 dBFS at 250.8 Hz (model) | 61.58 dB | 48.14 dB | 53.44 dB |
-| Noise at the input, .noise estimate, 1 Hz to 1 kHz | 599.6 uVrms | 716.0 uVrms | 510.4 uVrms |
-| sndr_db with that noise (model) | 49.20 dB | 45.15 dB | 49.00 dB |
+| Trimmed code, DAC step (clk) | 35, 0.00830 | 47, 0.00732 | 30, 0.00855 |
+| Swing, INL of the 11 fit points (extracted ring) | 0.3231 clk, 0.059% of span | 0.2581 clk, 0.275% of span | 0.3843 clk, 0.189% of span |
+| agree_pct, model against extracted ring at 0.33, 0.63 and 0.87 V | 0.019% of swing | 0.016% of swing | 0.044% of swing |
+| SNDR of the curve alone, 2^20 clocks, -1 dBFS at 250.8 Hz (model) | 60.53 dB | 48.11 dB | 52.43 dB |
+| Noise at the input, .noise estimate, 1 Hz to 1 kHz | 599.2 uVrms | 716.5 uVrms | 509.4 uVrms |
+| sndr_db with that noise (model) | 49.15 dB | 45.12 dB | 48.66 dB |
 
 The sndr row fails at ss_cold on both the INL and the noise. The model's levels wait 3 us each and are
-measured over two periods, and at ss_cold their fit points give 0.281% of span where the linearity bench,
-which waits 8 us, gives 0.249%. So the model's curve at that corner carries some settling error, which
-lowers its curve-alone SNDR. At tt the noise bench's spectrum fits a white part of 0.983 Hz^2/Hz and a
-flicker part of 1.49e4 Hz^2/Hz at 1 Hz at the ring, through a slope of 537.8 kHz/V.
+measured over two periods, and at ss_cold their fit points give 0.275% of span where the linearity bench,
+which waits 8 us, gives 0.248%. So the model's curve at that corner carries some settling error, which
+lowers its curve-alone SNDR. At tt the noise bench's spectrum fits a white part of 1.031 Hz^2/Hz and a
+flicker part of 1.49e4 Hz^2/Hz at 1 Hz at the ring, through a slope of 538.5 kHz/V.
 
 The planted fault (`tests/faults/droop_copy_open.patch`, entry `droop_copy_open`) leaves the soft rail's
-droop copy unconnected in the schematic and the layout. In the same CI run the faulted model gave a
+droop copy unconnected in the schematic and the layout. In the CI run on 4db4a23 the faulted model gave a
 curve-alone SNDR of 56.30, 48.22 and 53.00 dB and sndr_db of 48.46, 45.12 and 48.69 dB at tt, ss_cold and
 ff_hot (codes 43, 57 and 36). It lowers the figure by 5.3 dB at tt through the curve, but the sndr row
 already fails at ss_cold without the fault, so signoff reports that the fault can catch nothing, and it

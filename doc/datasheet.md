@@ -72,36 +72,37 @@ follow the transistors.
 Where the From column reads "extracted", the transconductor, the soft rail and the ring are simulated
 from their extracted netlists (capacitance only), while the DAC, the level shifter and the counter are
 schematics with junction areas, and the wiring between blocks is an estimate. Unless the Run column says
-otherwise, a figure comes from the run of `.ci/run` on a fresh clone of commit 4db4a23, as in the README.
+otherwise, a figure comes from the run of `.ci/run` on a fresh clone of commit 75d6732, as in the README.
 
 | Row | Limit | tt | ss_cold | ff_hot | From | Run | Status |
 |---|---|---|---|---|---|---|---|
 | fold_code0, 16 seeds (clk) | 1.0 to 1.5 | 1.179 to 1.214 | 1.124 to 1.157 | 1.213 to 1.253 | extracted | CI | met |
 | fold_code63, 16 seeds (clk) | 1.5 to 2.0 | 1.698 to 1.740 | 1.585 to 1.626 | 1.747 to 1.793 | extracted | CI | met |
-| cal_clocks (clk) | at most 256 | 240 | no figure (deck stopped at 400.5 us) | 240 | extracted | CI | pending |
-| cal_density | 0.44 to 0.56 | 0.516 (code 38) | no figure | 0.500 (code 30) | extracted | CI | pending |
-| swing (clk) | 0.25 to 0.40 | 0.323 (code 39) | 0.258 (code 55) | 0.383 (code 31) | extracted | CI | met |
-| inl (% of span) | at most 0.25 | 0.073 (code 39) | 0.249 (code 55) | 0.195 (code 31) | extracted | CI | met |
-| noise, .noise estimate (uVrms) | at most 100 | 599.6 (code 39) | 716.0 (code 55) | 510.4 (code 31) | extracted | CI | pending |
-| sndr (dB) | at least 46 | 49.20 (code 39) | 45.15 (code 55) | 49.00 (code 31) | model | CI | pending |
-| sndr_stretch (dB) | at least 56 | 49.20 | 45.15 | 49.00 | model | CI | stretch, missed |
-| power (uW) | at most 40 at tt | 18.69 | | 20.76 (not judged) | extracted | CI | met |
-| main_tt (density error) | at most 0.02 | 0 | | | extracted | CI | met |
-| main_corners (density error) | at most 0.02 | 0 | no figure | 0 | extracted | CI | pending |
-| fvf_stability (deg) | at least 45 | 79.2 | 78.9 | 80.3 | schematic halves of gm, extracted rail and ring | CI | met |
-| rail_stability (deg) | at least 45 | 66.7 (code 39) | 76.3 (code 55) | 68.0 (code 31) | extracted, ring running at the trimmed code | CI | met |
-| startup (us) | at most 50 | 30.19 | 33.55 | 34.29 | extracted | CI | met |
-| model_agreement (% of swing) | at most 2 | 0.020 | 0.014 | 0.052 | model against extracted | CI | met |
+| cal_clocks (clk) | at most 256 | no figure (deck stopped at 477.5 us) | no figure (deck stopped at 114.0 us) | 240 | extracted | CI | pending |
+| cal_density | 0.44 to 0.56 | no figure | no figure | 0.516 (code 29) | extracted | CI | pending |
+| swing (clk) | 0.25 to 0.40 | 0.323 (code 35) | 0.258 (code 47) | 0.385 (code 30) | extracted | CI | met |
+| inl (% of span) | at most 0.25 | 0.080 (code 35) | 0.248 (code 47) | 0.223 (code 30) | extracted | CI | met |
+| noise, .noise estimate (uVrms) | at most 100 | 599.2 (code 35) | 716.5 (code 47) | 509.4 (code 30) | extracted | CI | pending |
+| sndr (dB) | at least 46 | 49.15 (code 35) | 45.12 (code 47) | 48.66 (code 30) | model | CI | pending |
+| sndr_stretch (dB) | at least 56 | 49.15 | 45.12 | 48.66 | model | CI | stretch, missed |
+| power (uW) | at most 40 at tt | no figure (the deck's own measure reads 21.05) | | 23.07 (not judged) | extracted | CI | pending |
+| main_tt (density error) | at most 0.02 | no figure (0 in the 0.6 and 0.3 V windows) | | | extracted | CI | pending |
+| main_corners (density error) | at most 0.02 | no figure | no figure | 0 | extracted | CI | pending |
+| fvf_stability (deg) | at least 45 | 79.1 | 78.8 | 80.3 | schematic halves of gm, extracted rail and ring | CI | met |
+| rail_stability (deg) | at least 45 | 66.7 (code 35) | 76.3 (code 47) | 68.2 (code 30) | extracted, ring running at the trimmed code | CI | met |
+| startup (us) | at most 50 | 32.94 | 32.27 | 31.91 | extracted | CI | met |
+| model_agreement (% of swing) | at most 2 | 0.019 | 0.016 | 0.044 | model against extracted | CI | met |
 | logic_bench (failures) | 0 | 0 of 105 checks | | | engine RTL and model | single run, c57581d | met |
 | logic_reset (unknown outputs) | 0 | 0 of 2980 samples | | | engine RTL | single run, c57581d | met |
 | flow_violations | 0 | 0 | | | routed engine | single run, c57581d | met |
 | flow_setup_slow, flow_hold_slow (ns) | at least 0 | 797.92, 0.383 | | | routed engine, slow library | single run, c57581d | met |
 | flow_setup_fast, flow_hold_fast (ns) | at least 0 | 799.10, 0.130 | | | routed engine, fast library | single run, c57581d | met |
 
-The logic and flow rows have no process corner and are given under tt. At ss_cold the whole-circuit deck
-stops with "timestep too small" at 400.5 us, 8 clocks into the 0.3 V window, so that corner has no
-whole-circuit figure. Its waveform shows the search done after 240 clocks at code 52 and a density of
-0.516 over the 64-clock mid-scale window, with no counting error.
+The logic and flow rows have no process corner and are given under tt. The whole-circuit deck stops with
+"timestep too small" at 477.5 us at tt, 6 clocks into the 0.9 V window, and at 114.0 us at ss_cold, during
+the search, so those corners have no whole-circuit figure. The tt waveform shows the search done after 240
+clocks at code 33, a density of 0.516 over the 64-clock mid-scale window and 0.688 at 0.3 V, each with no
+counting error.
 
 The fold rows are taken at the untrimmed end codes. The other frequency rows are taken at the code that
 the trim search finds, given in parentheses. The FVF margin is the worst of codes 0 and 63 at inputs of
@@ -162,11 +163,12 @@ must not be trusted. Apply reset again to repeat the search.
 
 ![Calibration trace at tt](plots/calibration.png)
 
-The trace shows the whole circuit at tt from the single convert run on commit 0d872fb (extracted
-transconductor, soft rail and ring, engine RTL in ngspice's d_cosim). The search steps through codes 48,
-40, 36, 38 and 39, and done rises 240 clocks after reset release with code 38 and out_of_range low. The
-lower panel is the ones density over 32 clocks. It reads 0.516 at mid-scale after calibration, then
-follows the input to 0.3 and 0.9 V. `doc/plots/calibration.py` reduced the run's waveform to one sample
+The trace shows the whole circuit at tt from the convert run in the run of `.ci/run` on a fresh clone of
+commit 75d6732 (extracted transconductor, soft rail and ring, engine RTL in ngspice's d_cosim). The search
+steps through codes 48, 40, 36, 34 and 33, and done rises 240 clocks after reset release with code 33 and
+out_of_range low. The lower panel is the ones density over 32 clocks. It reads 0.516 at mid-scale after
+calibration, then follows the input to 0.3 V. The run stopped with "timestep too small" at 477.5 us, 6
+clocks into the 0.9 V window, so the trace ends there. `doc/plots/calibration.py` reduced the run's waveform to one sample
 a clock in `doc/plots/calibration.txt`, and `make datasheet-plots` draws the plot from that file.
 
 ## Views delivered
@@ -214,14 +216,15 @@ testbench runs the engine against the same model with stand-in curves.
 
 ## What is not met
 
-Each item below is open. All but the passives crossing are rows, cells or faults of the specification and are printed by CI as pending; the passives crossing lies outside the corners at which the rows are judged.
+Each item below is open. All but the passives crossing are rows, cells or faults of the specification and
+are printed by CI as pending; the passives crossing lies outside the corners at which the rows are judged.
 
 | Item | Reason |
 |---|---|
-| cal_clocks, cal_density, main_corners | The whole-circuit deck stops with "timestep too small" at 400.5 us at ss_cold, after the search (240 clocks, code 52 in its waveform) and 8 clocks into the 0.3 V window. |
-| noise | 510.4 to 716.0 uVrms. The ring's PMOS diode, the small switched starvers and the diode's copy set it. |
+| cal_clocks, cal_density, main_tt, main_corners, power | The whole-circuit deck stops with "timestep too small" at 477.5 us at tt, 6 clocks into the 0.9 V window, and at 114.0 us at ss_cold, during the search. Up to the stop the tt waveform shows the search done after 240 clocks at code 33, the 0.6 and 0.3 V windows counted with no error, and 21.05 uW at mid-scale. |
+| noise | 509.4 to 716.5 uVrms. The ring's PMOS diode, the small switched starvers and the diode's copy set it. |
 | m2_margin (fdsm_gm) | At ff_hot M2 keeps only 9.5 mV over its saturation voltage at code 63 and 0.9 V. The fix needs a PMOS follower, which only the second circuit has. |
-| sndr, sndr_stretch | 45.15 dB on the model at ss_cold, where the curve alone gives 48.14 dB from the 0.249% INL and the noise estimate is 716 uVrms. |
-| droop_copy_open (planted fault) | It lowers the model's curve-alone SNDR by 5.3 dB at tt, but the sndr row already fails at ss_cold without it, so it catches nothing. |
+| sndr, sndr_stretch | 45.12 dB on the model at ss_cold, where the curve alone gives 48.11 dB from the 0.248% INL and the noise estimate is 716.5 uVrms. |
+| droop_copy_open (planted fault) | It lowered the model's curve-alone SNDR by 5.3 dB at tt in the CI run on 4db4a23, but the sndr row already fails at ss_cold without it, so it catches nothing. |
 | Passives crossing (outside the locked corners) | With fast transistors at 85 C and 1.32 V and slow passives, code 63 gives 1.484 clocks, so calibration can not reach 1.5 clocks (`fold` on `runs/crossings.toml`, schematic, nominal seed, commit 0b65ab5). The rppd corner moves R_in and R_D the same way, and the two terms add. |
 | fdsm_dac layout in the converter | The extracted array's 1071 unit fingers would be separate devices in every converter deck, so the benches keep the DAC's schematic. |

@@ -318,6 +318,26 @@ transistors and bcs passives and 1.4836 with ff transistors and wcs passives, wh
 1.5 clocks. At ss_cold the swing is 0.2580 clock and the INL 0.2476% of span at code 47, and the noise
 estimate is 716.5 uVrms (single `signoff sim` runs, extracted). The unit bias adds 2 uA to the supply.
 
+In the run of `.ci/run` on a fresh clone of 75d6732 the crossings configuration passed with the same
+figures, and the locked fold rows gave code 63 at 1.698 to 1.740, 1.585 to 1.626 and 1.747 to 1.793 clocks
+at tt, ss_cold and ff_hot. The trimmed codes moved from 39, 55 and 31 to 35, 47 and 30. The INL at ff_hot
+rose from 0.1945% to 0.2225% of span (tt 0.0799%, ss_cold 0.2476%), still inside 0.25%; the control
+current's INL rose with R4 in the same direction (above), which is the likely cause, though no run split
+the two. The swing stayed 0.258 clock at
+ss_cold, the noise estimate 716.5 uVrms and the model's SNDR 45.12 dB there, within a tenth of their
+earlier figures.
+
+The same run stopped the whole-circuit deck at tt with "timestep too small" at 477.5 us, 6 clocks into
+the 0.9 V window, where it ran to the end before, so main_tt and power lost their tt figures and stand in
+`signoff/pending`. The stop came at a rising clock edge; the step was cut by eight at each try until it
+fell to an eighth of the least step (1.25e-20 s), and ngspice named no node. At ss_cold the deck stopped
+at 114.0 us on a falling ring edge during the search, where it stopped at 400.5 us before. The waveform
+up to the stop at tt is sound: the search ends after 240 clocks at code 33 and the 0.6 and 0.3 V windows
+count 33 and 44 ones in 64 with no error. A copy of the tt deck with itl4=100, so that a timepoint may take
+100 Newton iterations instead of 10, stopped at the same 477.5 us with the same 381869 timepoints (86 min
+of CPU, standalone ngspice on the CI run folder's deck), so the iteration limit is not the cause, and the
+deck keeps its settings. The rows stay pending.
+
 ## Corners on the first circuit
 
 The first circuit's ring, rail and DAC were repaired in place after the second circuit failed to convert.
