@@ -1,8 +1,11 @@
 # Analog block layouts
 
+import atexit
 import math
 import os
+import shutil
 import sys
+import tempfile
 
 import gdstk
 
@@ -10,6 +13,11 @@ KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.t
 sys.path[:0] = [KIT, os.path.join(KIT, "pycell4klayout-api", "source", "python")]
 
 import klayout.db as db  # noqa: E402
+
+# The kit's PCell library writes and then deletes a preprocessed module under a fixed name in the temporary
+# folder, so two drawings at once (fault builds of several configurations) race on it. Give each run its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="draw-")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 
 OUT = "build/gds"

@@ -338,6 +338,12 @@ count 33 and 44 ones in 64 with no error. A copy of the tt deck with itl4=100, s
 of CPU, standalone ngspice on the CI run folder's deck), so the iteration limit is not the cause, and the
 deck keeps its settings. The rows stay pending.
 
+**Fault build racing on the kit's temporary file.** The CI run on fb5f4b2 (183.6 minutes of wall time, two
+CI runs sharing the machine for its first 50 minutes) failed because the fault `ring_missing_contact` could
+not draw fdsm_gm: the kit's PCell library writes `pnpMPA_code_pre.py` under a fixed name in the temporary
+folder and deletes it, and another configuration's fault build had deleted it first. `layout/draw.py` now
+gives each run its own temporary folder. This change has not yet been through a CI run.
+
 ## Corners on the first circuit
 
 The first circuit's ring, rail and DAC were repaired in place after the second circuit failed to convert.
