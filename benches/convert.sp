@@ -18,7 +18,7 @@ Vreset reset_source 0 pwl(0 0 64.2u 0 64.22u {vdd})
 Rreset reset_source rst_n 1k
 
 * host input sequence: it wants 0.9 V from power-up, then 0.6, 0.3 and 0.9 V after calibration
-Vsequence sequence 0 pwl(0 0.9 300u 0.9 301u 0.6 376u 0.6 376.1u 0.3 456u 0.3 456.1u 0.9)
+Vsequence sequence 0 pwl(0 0.9 300u 0.9 301u 0.6 344u 0.6 344.1u 0.3 385u 0.3 385.1u 0.9)
 
 * host honours busy: mid-scale while it is high, with a 100 ns edge
 Rbusy busy busy_filtered 100k
@@ -72,8 +72,8 @@ option rshunt=1e12 klu method=gear maxord=2 reltol=1e-3 chgtol=1e-16 xtrtol=3 ab
 save v(vdd) v(clk) v(rst_n) v(bs) v(done) v(oor) v(xcore.rck) v(xcore.xfront.p) v(xcore.xfront.vrail)
 + i(vdd) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
 
-echo "progress: transient to 537 us"
-tran 10n 537u
+echo "progress: transient to 427 us"
+tran 10n 427u
 
 * Read the calibrated code and the flags after calibration
 meas tran level find v(vdd) at=310u
@@ -91,7 +91,7 @@ echo "cal_code = $&cal_code"
 echo "out_of_range = $&out_of_range"
 
 * Supply power over the mid-scale window
-meas tran supply_current avg i(vdd) from=311.5u to=375.5u
+meas tran supply_current avg i(vdd) from=311.5u to=343.5u
 let power_uw = -supply_current * level * 1e6
 echo "power_uw = $&power_uw"
 

@@ -14,7 +14,8 @@ CLOCK_S = 1e-6
 # clock edges fall at (n + 0.5) us; the bench's schedule in clocks
 RESET_CLOCKS = 64
 CAL_LIMIT = 256
-WINDOWS = {"0.6": (312, 64), "0.3": (392, 64), "0.9": (472, 64)}
+# One miscount in a 32-clock window already exceeds the density error limit
+WINDOWS = {"0.6": (312, 32), "0.3": (353, 32), "0.9": (394, 32)}
 
 
 def main():

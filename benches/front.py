@@ -1,14 +1,13 @@
 """Ring frequency of the front end at chosen codes and inputs, for the command benches."""
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from fdsm import spiceout
+from fdsm import spicerun, spiceout
 
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -94,20 +93,18 @@ def frequencies(code, levels, name, settings=LEVELS):
         header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
         stdcells=os.path.expandvars(STDCELLS), vdd=vdd, bits=bits, steps=" ".join(steps),
         options=settings["options"], stop=f"{time + 0.5:.3f}", measures="\n".join(measures))
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
     print(f"front: simulating code {code} at {len(levels)} input level(s) ({name})", flush=True)
-    run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise spiceout.SpiceError(f"ngspice exited with {run.returncode} on {path}")
-    spiceout.check_log(run.stdout + run.stderr)
+    status, stdout, stderr = spicerun.run(folder, name, deck)
+    (folder / f"{name}.log").write_text(stdout + stderr)
+    if status != 0:
+        raise spiceout.SpiceError(f"ngspice exited with {status} on {folder / name}.sp")
+    spiceout.check_log(stdout + stderr)
 
     # Refuse a window whose two halves disagree, because the ring or its loops were still moving
-    for label, drift in zip(labels, spiceout.tagged(run.stdout, "f_drift", labels)):
+    for label, drift in zip(labels, spiceout.tagged(stdout, "f_drift", labels)):
         if not drift < SETTLED:
             raise spiceout.SpiceError(f"{name}: the ring at {label} V has not settled (halves differ by {drift:.2e})")
-    return spiceout.tagged(run.stdout, "f_clk", labels)
+    return spiceout.tagged(stdout, "f_clk", labels)
 
 
 def trim_code():

@@ -2,7 +2,6 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from fdsm import spiceout
+from fdsm import spicerun, spiceout
 
 import front
 
@@ -73,14 +72,13 @@ def main():
             if default not in deck:
                 raise spiceout.SpiceError(f"{name} lacks its code parameters")
             deck = deck.replace(default, f".param {bits}")
-        path.write_text(deck)
         print(f"loop: running {name}", flush=True)
-        run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-        log = run.stdout + run.stderr
+        status, stdout, stderr = spicerun.run(folder, name, deck)
+        log = stdout + stderr
         (folder / f"{name}.log").write_text(log)
         try:
-            if run.returncode != 0:
-                raise spiceout.SpiceError(f"ngspice exited with {run.returncode} on {path}")
+            if status != 0:
+                raise spiceout.SpiceError(f"ngspice exited with {status} on {path}")
             spiceout.check_log(log)
         except spiceout.SpiceError as error:
             print(f"loop: {name}: {error}")
@@ -89,7 +87,7 @@ def main():
 
         # Pass every figure on, and insist on the ones that rows read
         seen = set()
-        for line in run.stdout.splitlines():
+        for line in stdout.splitlines():
             match = FIGURE.match(line)
             if match:
                 print(f"{match[1]} = {match[2]}")

@@ -1,7 +1,6 @@
 """Model bench: the real-number model from this corner's block runs."""
 
-import contextlib
-import io
+import atexit
 import os
 import shutil
 import subprocess
@@ -45,36 +44,42 @@ def run(command, folder, name, timeout):
     return result.stdout
 
 
-def noise_estimate(folder, code):
-    """Run the noise bench at this code in a folder of its own.
+def start_noise(folder):
+    """Start the noise bench in a folder of its own, beside the level runs.
 
-    Returns the input-referred density (frequency in Hz, V/sqrt(Hz)) from the spectrum that the noise bench
-    writes, or, where it writes none, its 1 Hz to 1 kHz figure spread as a 1/f density of the same power.
+    Its trim search repeats this bench's decks, so the store hands it the same code without a run.
     """
     own = folder / "noise"
     own.mkdir(exist_ok=True)
-    print(f"model: running the noise bench at code {code} in {own}", flush=True)
+    print(f"model: starting the noise bench in {own}", flush=True)
+    log = open(own / "bench.log", "w")
+    process = subprocess.Popen([sys.executable, str(ROOT / "benches" / "noise.py")], cwd=ROOT,
+                               env=os.environ | {"SIGNOFF_DIR": str(own)}, stdout=log, stderr=subprocess.STDOUT)
 
-    # Hand the noise bench this code, so that it does not repeat the trim search
-    import noise
-    noise.front.trim_code = lambda: code
-    saved = os.environ.get("SIGNOFF_DIR")
-    os.environ["SIGNOFF_DIR"] = str(own)
-    output = io.StringIO()
-    try:
-        with contextlib.redirect_stdout(output):
-            status = noise.main()
-    finally:
-        os.environ["SIGNOFF_DIR"] = saved if saved is not None else str(folder)
-        (own / "bench.log").write_text(output.getvalue())
+    # End it with this bench if a later step fails
+    atexit.register(lambda: process.poll() is None and process.kill())
+    return process, log, own
+
+
+def noise_estimate(started, code):
+    """The noise bench's input-referred density (frequency in Hz, V/sqrt(Hz)) at this code.
+
+    Where the bench writes no spectrum, its 1 Hz to 1 kHz figure is spread as a 1/f density of the same power.
+    """
+    process, log, own = started
+    status = process.wait()
+    log.close()
+    output = (own / "bench.log").read_text()
     if status:
         raise RuntimeError(f"the noise bench returned {status}, see {own / 'bench.log'}")
+    if modelfit.printed_figure(output, "trim_code") != code:
+        raise RuntimeError(f"the noise bench trimmed to another code than {code}, see {own / 'bench.log'}")
 
     spectrum = own / "noise_spectrum.txt"
     if spectrum.is_file():
         print("model: noise from the noise bench's input-referred spectrum (.noise estimate)")
         return modelfit.read_spectrum(spectrum)
-    total = modelfit.printed_figure(output.getvalue(), "vin_noise_uvrms") * 1e-6
+    total = modelfit.printed_figure(output, "vin_noise_uvrms") * 1e-6
     print(f"model: the noise bench wrote no spectrum, so its figure of {total * 1e6:.1f} uVrms (.noise estimate) "
           f"is taken as pure 1/f noise over 1 Hz to 1 kHz")
     return modelfit.flicker_density(total)
@@ -101,6 +106,7 @@ def main():
     step_clk = modelfit.dac_step(seen, code)
     print(f"model: trimmed code {code}, DAC step {step_clk:.5f} clk from codes "
           f"{sorted(trial for trial in seen if abs(trial - code) <= 4)}")
+    noise = start_noise(folder)
 
     # Take the fit and check levels in one transient
     levels = np.array(sorted(np.concatenate((FIT_LEVELS, CHECK_LEVELS))))
@@ -141,7 +147,7 @@ def main():
     print(f"model: SNDR of the curve alone, without noise, {quiet_db:.2f} dB (model)", flush=True)
 
     # Refer the noise bench's estimate to the ring frequency and fit its parts
-    frequency, density = noise_estimate(folder, code)
+    frequency, density = noise_estimate(noise, code)
     psd_hz2 = (density * slope_hz_per_v) ** 2
     white_hz2, flicker_hz2, misfit_db = modelfit.fit_noise(frequency, psd_hz2)
     vin_uvrms = 1e6 * np.sqrt(modelfit.band_power(frequency, density ** 2))

@@ -2,7 +2,6 @@
 
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from fdsm import spiceout
+from fdsm import spicerun, spiceout
 from fdsm.noise import contributions, integrated, labels, read_raw, split, write_spectrum
 
 import front
@@ -231,14 +230,12 @@ echo "rel total $&onoise_total"
 
 def run(folder, name, deck):
     """Run one deck in the run folder and return its log, failing on any ngspice error."""
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
     print(f"noise: simulating {name}", flush=True)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
+    status, stdout, stderr = spicerun.run(folder, name, deck)
+    log = stdout + stderr
     (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise spiceout.SpiceError(f"ngspice exited with {result.returncode} on {path}")
+    if status != 0:
+        raise spiceout.SpiceError(f"ngspice exited with {status} on {folder / name}.sp")
     spiceout.check_log(log)
     return log
 

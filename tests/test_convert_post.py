@@ -20,16 +20,16 @@ def edge_wave(times, rises, width, stop, step=2e-9):
 
 
 def ideal_run(folder, ring_clk=(1.5, 1.35, 1.65), drop_edge=False):
-    stop = 537e-6
+    stop = 427e-6
     times = np.arange(0, stop, 2e-9)
-    clock_edges = 0.5e-6 + np.arange(537) * 1e-6
-    # Ring frequency by input level: mid-scale until 376 us, 0.3 V until 456 us, 0.9 V after
-    rate = np.where(times < 376e-6, ring_clk[0], np.where(times < 456e-6, ring_clk[1], ring_clk[2])) * 1e6
+    clock_edges = 0.5e-6 + np.arange(427) * 1e-6
+    # Ring frequency by input level: mid-scale until 344 us, 0.3 V until 385 us, 0.9 V after
+    rate = np.where(times < 344e-6, ring_clk[0], np.where(times < 385e-6, ring_clk[1], ring_clk[2])) * 1e6
     phase = np.cumsum(rate) * 2e-9 + 0.123
     rck_index = np.nonzero(np.diff(np.floor(phase)) > 0)[0] + 1
     rck_edges = times[rck_index]
     # A toggle that misses one RCK edge in the mid-scale window
-    counted = np.delete(rck_edges, 525) if drop_edge else rck_edges
+    counted = np.delete(rck_edges, 480) if drop_edge else rck_edges
     # Registers: R1 takes the toggle's parity at each clock edge, BS = R1 xor R2
     parity = np.array([np.count_nonzero(counted <= t) % 2 for t in clock_edges])
     bits = np.zeros(len(clock_edges), dtype=int)
@@ -81,7 +81,7 @@ def test_correct_counter(tmp_path):
 def test_missed_ring_edge_is_caught(tmp_path):
     run = ideal_run(tmp_path, drop_edge=True)
     assert run.returncode == 0
-    assert figures(run.stdout)["density_error"] > 0.99 / 64
+    assert figures(run.stdout)["density_error"] > 0.99 / 32
 
 
 def test_missing_file_fails(tmp_path):

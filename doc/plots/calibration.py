@@ -19,7 +19,7 @@ WINDOW = 32
 BITS = [f"v(d{bit})" for bit in range(6)]
 COLUMNS = ["time", "v(vdd)", "v(clk)", "v(rst_n)", "v(bs)", "v(done)"] + BITS
 # Counting windows after calibration, as in benches/convert_post.py (clock edge where each window starts)
-LEVELS = ((312, "0.6 V"), (392, "0.3 V"), (472, "0.9 V"))
+LEVELS = ((312, "0.6 V"), (353, "0.3 V"), (394, "0.9 V"))
 
 
 def reduce(wave, source):

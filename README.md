@@ -405,7 +405,8 @@ extracted gm, soft rail and ring with the schematic DAC and shifter:
 2. One transient steps the input through 11 fit levels (0.30 to 0.90 V in 0.06 V steps) and three check
    levels (0.33, 0.63 and 0.87 V), which lie halfway between fit points and are not part of the curve.
    Each level settles for 3 us and is measured over two ring periods.
-3. The noise bench runs at the same code. Where it writes an input-referred spectrum
+3. The noise bench runs in a folder of its own beside the level transient, and its trim search must end at
+   the same code. Where it writes an input-referred spectrum
    (`noise_spectrum.txt`), the white and flicker parts are fitted to it. Where it writes none, its 1 Hz to
    1 kHz figure is spread as a pure 1/f density of the same power, and the bench says so. Either way the
    noise is a .noise estimate, referred to the ring frequency through the curve's slope.
@@ -469,7 +470,9 @@ make test     # Python and engine tests, then signoff run on every configuration
 
 `make sim BENCH=fold CORNER=ss_cold` runs one bench at one corner while you design, and `make crossings`
 runs the shortest benches once at the crossings of the supply, temperature and passives ranges, which CI
-does not run. The design's failures and their fixes are in `doc/design_notes.md`, and the plan's review
+does not run. The command benches (swing, linearity, noise, model and loop) keep each ngspice run in
+`build/spicestore`, keyed by the deck and the text of what it includes, and copy a run that was already
+made instead of repeating it, so the trim search runs once a corner. `make clean` empties the store. The design's failures and their fixes are in `doc/design_notes.md`, and the plan's review
 findings with the tests that cover them are in `doc/design_review.rst`.
 
 The datasheet for users of the block is `doc/datasheet.md`.

@@ -163,6 +163,35 @@ the time was taken out elsewhere:
   array.
 - The fold deck keeps its settings for code 63 (see above).
 
+**CI past its two hours again.** The CI run on 215bb66 did not finish within two hours. Single `signoff
+sim` runs at tt on that tree, with eight to ten runs sharing the machine, took 731 s of CPU for swing,
+1546 s for linearity, 808 s for noise, 1570 s for model, 928 s for loop and 535 s for startup. The trim
+search alone took about 8 minutes, and each of the five command benches repeated it at every corner. The
+fold seeds (80 with the crossings' configuration) took about 85 s each, the whole-circuit deck about 7 s
+of CPU a simulated microsecond, and the droop fault's three model runs (31 minutes each) came after the
+spec stage. The time was taken out as follows:
+- The command benches run ngspice through a store keyed by the deck, the text of every file that it
+  includes (comment lines dropped, because signoff names the bench in its netlist's first line), the init
+  file and the simulator (`fdsm/spicerun.py`). A deck that has already run to a clean exit is not run
+  again, and its output and the files that it wrote are copied into the bench's folder, with a line that
+  says so. A run in progress holds a lock, so a second bench with the same deck waits for it. The trim
+  search then runs once a corner, the model bench's noise estimate is the noise bench's own run, and the
+  swing bench takes the ends of the linearity bench's 11-level transient instead of a two-level one of its
+  own.
+- The model bench starts the noise bench beside its level transient, so the fault run waits for the
+  longer of the two instead of their sum.
+- The fold deck measures two single periods from 2.5 us (code 0) and 2.8 us (code 63) instead of two pairs
+  from 4 and 3 us, and ends at 5.7 and 5.1 us instead of 9.25 and 6.75 us. Up to the new ends the
+  transient is the one that the old deck ran, since the maximum step is the 20 ns print step in both. Over
+  the 80 seeds of both configurations the two periods agreed within 4.9e-4 (ff_hot, code 63), and the
+  rows' ranges moved by at most 0.001 clock. chgtol=1e-15 took a third fewer timepoints but stopped one
+  ff_cold sample at IREF, so the deck keeps 1e-16.
+- The whole-circuit deck counts 32 clocks at each level instead of 64, 8 us after each step, and ends at
+  427 us instead of 537 us. One miscount in 32 clocks already exceeds the density error limit of 0.02,
+  where one in 64 did not, and 32 clocks resolve the calibrated density to 1/32, inside the 0.06 of the
+  cal_density row. chgtol=1e-15 in that deck stopped it with "timestep too small" just after reset release
+  (84.2 us at tt, 64.9 us at ss_cold), where the kit's flops start to toggle, so it keeps 1e-16.
+
 ## Level shifter, counter and engine
 
 **Kit flops stall the transient.** Every deck with the kit's flops stopped at a random time with "timestep
