@@ -179,12 +179,11 @@ says so, and the converting circuit still has the fault unless the row names its
      - The whole-circuit deck took 52 minutes a corner and CI 62 minutes.
      - medium
      - Fewer series segments and matched arrays written as multi-finger devices.
-     - Not solved: the second circuit costs about 10 s of CPU per simulated microsecond in the front end,
-       against 4 s (design notes). The converting deck keeps reltol=1e-3 and xtrtol=3, because looser
-       settings stopped it with "timestep too small" at every corner. It now runs 537 us with a 64-clock
-       mid-scale window, 4552 s of CPU at tt with the machine shared. The run of ``.ci/run`` on a fresh clone of 4db4a23
-       took 7347 s with other runs sharing the machine for its first 54 minutes, so CI is still well over
-       its 60-minute limit.
+     - Not solved: the converting deck keeps reltol=1e-3 and xtrtol=3, because looser settings stopped it
+       with "timestep too small" at every corner. It now runs 427 us with 32-clock windows, 3276 s of CPU at
+       tt with the machine shared, and the command benches share the trim search and other identical runs
+       through a store. The run of ``.ci/run`` on a fresh clone of ac0465b took 5632 s on eight cores and
+       461 minutes of CPU, so CI is still over its 30-minute aim and twice a 2-core machine's two hours.
    * - DR-24
      - An externally managed system Python refuses pip, so CI failed before any test.
      - medium

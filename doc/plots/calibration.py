@@ -1,6 +1,6 @@
 # Calibration trace
-# Data: signoff sim signoff/fdsm.toml convert --corner tt in the run of .ci/run on a fresh clone of commit 75d6732
-# (extracted gm, soft rail and ring); that run stopped at 477.5 us
+# Data: signoff sim signoff/fdsm.toml convert --corner tt in the run of .ci/run on a fresh clone of commit ac0465b
+# (extracted gm, soft rail and ring)
 
 import argparse
 import sys

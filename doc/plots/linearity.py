@@ -1,6 +1,6 @@
 # Linearity plot
 # Data: signoff sim signoff/fdsm.toml linearity at tt, ss_cold and ff_hot in the run of .ci/run on a fresh clone of
-# commit 75d6732 (extracted gm, soft rail and ring)
+# commit ac0465b (extracted gm, soft rail and ring)
 
 import argparse
 import sys

@@ -1,5 +1,5 @@
 # Model spectrum plot
-# Data: signoff sim signoff/fdsm.toml model --corner tt in the run of .ci/run on a fresh clone of commit 75d6732,
+# Data: signoff sim signoff/fdsm.toml model --corner tt in the run of .ci/run on a fresh clone of commit ac0465b,
 # the model's sine record with noise
 # (real-number model fitted to the extracted gm, soft rail and ring)
 

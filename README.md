@@ -38,42 +38,38 @@ replace their schematics in every bench of `signoff/fdsm.toml`. The DAC is drawn
 but the converter's benches keep its schematic (see Layout). The level shifter and counter are schematics
 with junction areas, and the wiring between blocks is an estimate, so signoff calls these rows met on the
 schematic. Every figure in the table comes from one run of `.ci/run` on a fresh clone of commit
-75d6732, with an empty `HOME`, whose fault stage was stopped after its spec stage had ended. The run on
-fb5f4b2, with the same circuit and benches, stopped its tt and ss_cold decks at the same points. Rows
-marked pending stand in `signoff/pending` with their reasons.
+ac0465b, with an empty `HOME`. Rows marked pending stand in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss_cold | ff_hot | From | Status |
 |---|---|---|---|---|---|---|
-| fold_code0 (clk, 16 seeds) | 1.0 to 1.5 | 1.179 to 1.214 | 1.124 to 1.157 | 1.213 to 1.253 | extracted gm, soft rail and ring | met |
-| fold_code63 (clk, 16 seeds) | 1.5 to 2.0 | 1.698 to 1.740 | 1.585 to 1.626 | 1.747 to 1.793 | extracted gm, soft rail and ring | met |
-| cal_clocks (clk) | at most 256 | no figure (deck stopped at 477.5 us; 240 in its waveform) | no figure (deck stopped at 114.0 us) | 240 | extracted gm, soft rail and ring | pending |
-| cal_density | 0.44 to 0.56 | no figure (0.516 at code 33 in its waveform) | no figure | 0.516 (code 29) | extracted gm, soft rail and ring | pending |
+| fold_code0 (clk, 16 seeds) | 1.0 to 1.5 | 1.179 to 1.214 | 1.125 to 1.157 | 1.213 to 1.253 | extracted gm, soft rail and ring | met |
+| fold_code63 (clk, 16 seeds) | 1.5 to 2.0 | 1.698 to 1.740 | 1.586 to 1.626 | 1.747 to 1.793 | extracted gm, soft rail and ring | met |
+| cal_clocks (clk) | at most 256 | 240 | no figure (deck stopped at 114.0 us) | 240 | extracted gm, soft rail and ring | pending |
+| cal_density | 0.44 to 0.56 | 0.531 (code 33) | no figure | 0.531 (code 29) | extracted gm, soft rail and ring | pending |
 | swing (clk) | 0.25 to 0.40 | 0.323 (code 35) | 0.258 (code 47) | 0.385 (code 30) | extracted gm, soft rail and ring | met |
 | inl (% of span) | at most 0.25 | 0.0799 (code 35) | 0.2476 (code 47) | 0.2225 (code 30) | extracted gm, soft rail and ring | met |
 | noise (uVrms, .noise estimate) | at most 100 | 599.2 (code 35) | 716.5 (code 47) | 509.4 (code 30) | extracted gm, soft rail and ring | pending |
 | fvf_stability (deg), codes 0 and 63 | at least 45 | 79.1 | 78.8 | 80.3 | schematic halves of gm, extracted rail and ring | met |
 | rail_stability (deg) | at least 45 | 66.7 (code 35) | 76.3 (code 47) | 68.2 (code 30) | extracted gm, soft rail and ring, running ring | met |
 | startup (us) | at most 50 | 32.94 | 32.27 | 31.91 | extracted gm, soft rail and ring | met |
-| power (uW) | at most 40 at tt | no figure (deck stopped at 477.5 us; its own measure reads 21.05) |  |  | extracted gm, soft rail and ring | pending |
-| main_tt (density error) | at most 0.02 | no figure (deck stopped at 477.5 us; 0 in the 0.6 and 0.3 V windows) |  |  | extracted gm, soft rail and ring | pending |
-| main_corners (density error) | at most 0.02 | no figure | no figure | 0 | extracted gm, soft rail and ring | pending |
+| power (uW) | at most 40 at tt | 21.05 |  |  | extracted gm, soft rail and ring | met |
+| main_tt (density error) | at most 0.02 | 0 |  |  | extracted gm, soft rail and ring | met |
+| main_corners (density error) | at most 0.02 | 0 | no figure | 0 | extracted gm, soft rail and ring | pending |
 | sndr (dB, model) | at least 46 | 49.15 (code 35) | 45.12 (code 47) | 48.66 (code 30) | model from extracted gm, soft rail and ring | pending |
 | model_agreement (% of swing) | at most 2 | 0.0191 | 0.0158 | 0.0440 | model against extracted gm, soft rail and ring | met |
 
 The fold rows are also judged at ss, 1.08 V, 85 C with slow passives and at ff, 1.32 V, -40 C with fast
 passives (`signoff/fdsm_fold_temp.toml`, 16 samples each, extracted gm, soft rail and ring), in the same
-CI run. Code 0 gave 1.064 to 1.093 and 1.328 to 1.373 clocks, and code 63 gave 1.547 to 1.581 and 1.870
+CI run. Code 0 gave 1.064 to 1.093 and 1.328 to 1.373 clocks, and code 63 gave 1.547 to 1.582 and 1.870
 to 1.923 clocks, so both rows are met there (`SIGNOFF PASS`).
 
-The whole-circuit deck holds reset for 64 clocks, calibrates, and then converts 0.6 V for 64 clocks and
-0.3 V and 0.9 V for 64 clocks each, 16 clocks after each step. At ff_hot the search ended at code 29 after
-240 clocks, and the densities at 0.3, 0.6 and 0.9 V were 0.719, 0.516 and 0.313 with no counting error.
-At tt the deck stops with "timestep too small" at 477.5 us, 6 clocks into the 0.9 V window, so that
-corner gives no row figure. Its waveform shows the search go 32, 48, 40, 36, 34, 33 and end at code 33
-after 240 clocks, with 33 ones in the 64-clock mid-scale window (0.516) and 44 at 0.3 V (0.688), each
-with no counting error, and the deck's own measure puts the supply at 21.05 uW at mid-scale. At ss_cold
-the deck stops at 114.0 us, about 50 clocks into the search (see `doc/design_notes.md` for the attempts
-at these stops).
+The whole-circuit deck holds reset for 64 clocks, calibrates, and then converts 0.6, 0.3 and 0.9 V for 32
+clocks each, 8 clocks after each step. At tt the search goes 32, 48, 40, 36, 34, 33 and ends at code 33
+after 240 clocks, and at ff_hot it ends at code 29 after 240 clocks. The densities at 0.3, 0.6 and 0.9 V
+are 0.688, 0.531 and 0.375 at tt and 0.719, 0.531 and 0.344 at ff_hot, each with no counting error. At
+ss_cold the deck stops with "timestep too small" at 114.0 us, about 50 clocks into the search, on a
+falling ring edge, so that corner gives no whole-circuit figure (see `doc/design_notes.md` for the attempts
+at this stop).
 
 The frequency rows other than the fold rows are taken at the code that the trim search finds, given in
 parentheses. The engine's own pick in the whole-circuit deck lies one or two codes lower (33 at tt and 29
@@ -130,20 +126,20 @@ rules themselves, which give 2.7 and 2.1 times the flow's capacitance on this bl
 
 ### Other figures at tt
 
-The rows marked CI come from the run of `.ci/run` on a fresh clone of commit 75d6732 (extracted gm, soft rail
-and ring), in which the whole-circuit deck stopped at 477.5 us, 6 clocks into the 0.9 V window. The power split and the VRAIL margin come from single `signoff sim` runs of `power` and `loop` on
+The rows marked CI come from the run of `.ci/run` on a fresh clone of commit ac0465b (extracted gm, soft rail
+and ring). The power split and the VRAIL margin come from single `signoff sim` runs of `power` and `loop` on
 the schematics of an earlier commit, before the blocks were drawn, and have not been repeated since.
 
 | Figure | Value | Run |
 |---|---|---|
 | Power by block: transconductor and DAC, rail and ring, shifter, counter | 5.35, 6.85, 0.08, 0.19 uW (12.5 uW in all) | `power`, earlier schematic run |
-| Ring in the whole circuit at 0.3 and 0.6 V (clk) | 1.3125, 1.4844 | `convert`, CI |
-| Densities at 0.3 and 0.6 V | 0.688, 0.516 | `convert`, CI |
+| Ring in the whole circuit at 0.3, 0.6 and 0.9 V (clk) | 1.3125, 1.4688, 1.6250 | `convert`, CI |
+| Densities at 0.3, 0.6 and 0.9 V | 0.688, 0.531, 0.375 | `convert`, CI |
 | Trimmed code at mid-scale | 35 | `swing`, `linearity`, CI |
 | Calibrated code in the whole circuit | 33 | `convert`, CI |
-| Rail average over the 64-clock windows at 0.3 and 0.6 V | 0.8516, 0.8504 V | `convert` waveform, CI |
-| Rail ripple from the ring's edges, peak to peak | 15.6 to 17.1 mV | `convert` waveform, CI |
-| RCK rising edges per ring cycle, at 0.3 and 0.6 V | 1.0000 each | `convert`, CI |
+| Rail average over the 32-clock windows at 0.3, 0.6 and 0.9 V | 0.8516, 0.8504, 0.8492 V | `convert` waveform, CI |
+| Rail ripple from the ring's edges, peak to peak | 15.0 to 17.1 mV | `convert` waveform, CI |
+| RCK rising edges per ring cycle, at 0.3, 0.6 and 0.9 V | 1.0000 each | `convert`, CI |
 | Ring headroom at 0.9 V | 468 mV | `loop`, CI |
 | VRAIL - V_D - abs(Vtp) | 45 mV | `loop`, earlier schematic run |
 | Relative noise of the ring starvers' mean current, every control-path device | 210 ppm rms, 1 Hz to 1 kHz | `noise`, CI |
@@ -152,15 +148,14 @@ the schematics of an earlier commit, before the blocks were drawn, and have not 
 
 | Bench | CPU time | Run |
 |---|---|---|
-| convert (whole circuit, 537 us) | 4250 s at ff_hot, about 7.9 s a simulated microsecond; 4230 s at tt until it stops at 477.5 us, 1280 s at ss_cold until it stops at 114.0 us | wall time of the single-thread runs in CI on 75d6732, machine shared |
-| fold on `signoff/fdsm_fold_temp.toml` (32 seeds at ss_hot and ff_cold) | 1180 s of wall time for the configuration, about 70 s a seed | CI on 75d6732, machine shared |
-| fold (two short transients; 16 seeds in the row) | about 80 s a seed at ss_cold | `signoff sim`, 16 seeds on four cores |
-| swing (trim search and two levels) | about 5 minutes | `signoff sim`, ff_hot, before KLU |
-| linearity (trim search and 11 levels) | 1392 s at ss_cold | `signoff sim`, machine shared |
-| noise (trim, four short transients, five operating points and the .noise runs) | 620 s at tt | `signoff sim`, machine shared |
-| startup (80 us) | 367 s at ss_cold | `signoff sim` |
-| loop (trim, .ac of the FVF loop, 42 us rail transient) | 738 s at tt | `signoff sim`, machine shared |
-| model (trim, 14 levels, the noise bench, five Icarus records) | 1358 s at ss_cold | `signoff sim`, machine shared |
+| convert (whole circuit, 427 us) | 3276 s at tt and 3055 s at ff_hot, about 7.5 s a simulated microsecond | `signoff sim` on the tree of ac0465b, machine shared |
+| fold (two transients of 5.7 and 5.1 us; 16 seeds in each row) | about 73 s a seed | `signoff sim`, 80 seeds at five corners on eight workers, machine shared |
+| trim search (six 9.7 us transients, run once a corner through the store) | about 530 s at tt | swing's run folder, machine shared |
+| swing and linearity (trim search and one shared 11-level transient) | 977 s for the bench that ran the transient, 132 s for the one that found it in the store | `signoff sim` at tt, machine shared |
+| noise (trim, four short transients, five operating points and the .noise runs) | 808 s at tt with its own trim search | `signoff sim`, machine shared |
+| model (trim, 14 levels and five Icarus records, with the noise bench beside the levels) | 1304 s at tt | `signoff sim`, machine shared |
+| loop (trim, .ac of the FVF loop, 42 us rail transient) | 928 s at tt with its own trim search | `signoff sim`, machine shared |
+| startup (80 us) | 535 s at tt | `signoff sim`, machine shared |
 | terms (one 9.25 us transient of the front end; outside CI) | about 42 s at tt | `signoff sim` on runs/crossings.toml |
 | ring_freq (fixed-current sweeps on the soft rail; outside CI) | about 8 minutes | `make crossings` |
 | gm_margin (fdsm_gm.toml, eight DC sweeps) | 5 s | `signoff run` |
@@ -171,16 +166,13 @@ the schematics of an earlier commit, before the blocks were drawn, and have not 
 | reset (7 cases) | 1.4 s | `signoff sim`, no corner |
 | flow (stock flow on two cores, then OpenSTA) | 180 s of CPU, 129 s wall | `signoff sim`, no corner, empty `HOME` |
 
-These are CPU times of single runs, most with other simulations sharing the machine, so treat them as
-rough. The run of `.ci/run` on a fresh clone of commit 4db4a23 took 7347 s, with its spec stage at 6015 s
-and its fault stage at 1270 s. For its first 54 minutes a second, stale CI run and four validation runs of
-this tree shared the machine, so that time is longer than an undisturbed run. In it the whole-circuit deck
-started about 17 minutes in, after the fold seeds, and took 84 minutes at tt. The project's CI run of commit
-56fc358, with the same benches and limits, passed in 5240 s (87 minutes), over the 60 minutes that the design
-aims at and under its 120-minute limit.
-The run of `.ci/run` on a fresh clone of commit a85216c, with an empty `HOME` and nothing else running, exited 0
-after 6193 s (103 minutes); its figures match those above, because no cell, bench of CI or limit changed
-after 4db4a23.
+These are CPU times of single runs with other simulations sharing the machine, so treat them as rough.
+The run of `.ci/run` on a fresh clone of commit ac0465b, with an empty `HOME` on a machine with eight
+cores, exited 0 after 5632 s (94 minutes) and used 461 minutes of CPU. Two scratch decks shared the machine
+from its 64th minute. The fold seeds of both fold configurations held the first 13 minutes, the
+whole-circuit deck then took 75 minutes of wall time at tt and 70 at ff_hot, and the droop fault's three
+model runs took 19 minutes after the spec stage. The CPU is about twice the 240 minutes that a 2-core
+machine allows in 120 minutes, and CI is far over the 30 minutes that the specification aims at.
 
 ### Spread by term and the crossings (schematic, outside CI)
 
@@ -421,7 +413,7 @@ scaled out of the band.
 
 ### Model results
 
-These figures come from the model bench in the run of `.ci/run` on a fresh clone of commit 75d6732, with
+These figures come from the model bench in the run of `.ci/run` on a fresh clone of commit ac0465b, with
 the extracted gm, soft rail and ring. The curve-alone lines come from the model with its noise off.
 
 | Figure | tt | ss_cold | ff_hot |
@@ -440,9 +432,9 @@ lowers its curve-alone SNDR. At tt the noise bench's spectrum fits a white part 
 flicker part of 1.49e4 Hz^2/Hz at 1 Hz at the ring, through a slope of 538.5 kHz/V.
 
 The planted fault (`tests/faults/droop_copy_open.patch`, entry `droop_copy_open`) leaves the soft rail's
-droop copy unconnected in the schematic and the layout. In the CI run on 4db4a23 the faulted model gave a
-curve-alone SNDR of 56.30, 48.22 and 53.00 dB and sndr_db of 48.46, 45.12 and 48.69 dB at tt, ss_cold and
-ff_hot (codes 43, 57 and 36). It lowers the figure by 5.3 dB at tt through the curve, but the sndr row
+droop copy unconnected in the schematic and the layout. In the CI run on ac0465b the faulted model gave a
+curve-alone SNDR of 55.95, 48.29 and 51.57 dB and sndr_db of 48.39, 45.12 and 48.15 dB at tt, ss_cold and
+ff_hot (codes 39, 49 and 35). It lowers the figure by 4.6 dB at tt through the curve, but the sndr row
 already fails at ss_cold without the fault, so signoff reports that the fault can catch nothing, and it
 stays pending.
 

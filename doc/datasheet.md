@@ -58,7 +58,7 @@ the logic supply.
 
 Every row is judged at three corners of process, supply and temperature. The fold rows are also
 judged at ss, 1.08 V, 85 C and ff, 1.32 V, -40 C, where code 0 runs 1.064 to 1.093 and 1.328 to 1.373
-clocks and code 63 runs 1.547 to 1.581 and 1.870 to 1.923 clocks over 16 samples (extracted, CI). Passives
+clocks and code 63 runs 1.547 to 1.582 and 1.870 to 1.923 clocks over 16 samples (extracted, CI). Passives
 follow the transistors.
 
 | Corner | Process | VDD | Temperature | Resistors, capacitors, HBT |
@@ -72,22 +72,22 @@ follow the transistors.
 Where the From column reads "extracted", the transconductor, the soft rail and the ring are simulated
 from their extracted netlists (capacitance only), while the DAC, the level shifter and the counter are
 schematics with junction areas, and the wiring between blocks is an estimate. Unless the Run column says
-otherwise, a figure comes from the run of `.ci/run` on a fresh clone of commit 75d6732, as in the README.
+otherwise, a figure comes from the run of `.ci/run` on a fresh clone of commit ac0465b, as in the README.
 
 | Row | Limit | tt | ss_cold | ff_hot | From | Run | Status |
 |---|---|---|---|---|---|---|---|
-| fold_code0, 16 seeds (clk) | 1.0 to 1.5 | 1.179 to 1.214 | 1.124 to 1.157 | 1.213 to 1.253 | extracted | CI | met |
-| fold_code63, 16 seeds (clk) | 1.5 to 2.0 | 1.698 to 1.740 | 1.585 to 1.626 | 1.747 to 1.793 | extracted | CI | met |
-| cal_clocks (clk) | at most 256 | no figure (deck stopped at 477.5 us) | no figure (deck stopped at 114.0 us) | 240 | extracted | CI | pending |
-| cal_density | 0.44 to 0.56 | no figure | no figure | 0.516 (code 29) | extracted | CI | pending |
+| fold_code0, 16 seeds (clk) | 1.0 to 1.5 | 1.179 to 1.214 | 1.125 to 1.157 | 1.213 to 1.253 | extracted | CI | met |
+| fold_code63, 16 seeds (clk) | 1.5 to 2.0 | 1.698 to 1.740 | 1.586 to 1.626 | 1.747 to 1.793 | extracted | CI | met |
+| cal_clocks (clk) | at most 256 | 240 | no figure (deck stopped at 114.0 us) | 240 | extracted | CI | pending |
+| cal_density | 0.44 to 0.56 | 0.531 (code 33) | no figure | 0.531 (code 29) | extracted | CI | pending |
 | swing (clk) | 0.25 to 0.40 | 0.323 (code 35) | 0.258 (code 47) | 0.385 (code 30) | extracted | CI | met |
 | inl (% of span) | at most 0.25 | 0.080 (code 35) | 0.248 (code 47) | 0.223 (code 30) | extracted | CI | met |
 | noise, .noise estimate (uVrms) | at most 100 | 599.2 (code 35) | 716.5 (code 47) | 509.4 (code 30) | extracted | CI | pending |
 | sndr (dB) | at least 46 | 49.15 (code 35) | 45.12 (code 47) | 48.66 (code 30) | model | CI | pending |
 | sndr_stretch (dB) | at least 56 | 49.15 | 45.12 | 48.66 | model | CI | stretch, missed |
-| power (uW) | at most 40 at tt | no figure (the deck's own measure reads 21.05) | | 23.07 (not judged) | extracted | CI | pending |
-| main_tt (density error) | at most 0.02 | no figure (0 in the 0.6 and 0.3 V windows) | | | extracted | CI | pending |
-| main_corners (density error) | at most 0.02 | no figure | no figure | 0 | extracted | CI | pending |
+| power (uW) | at most 40 at tt | 21.05 | | 23.07 (not judged) | extracted | CI | met |
+| main_tt (density error) | at most 0.02 | 0 | | | extracted | CI | met |
+| main_corners (density error) | at most 0.02 | 0 | no figure | 0 | extracted | CI | pending |
 | fvf_stability (deg) | at least 45 | 79.1 | 78.8 | 80.3 | schematic halves of gm, extracted rail and ring | CI | met |
 | rail_stability (deg) | at least 45 | 66.7 (code 35) | 76.3 (code 47) | 68.2 (code 30) | extracted, ring running at the trimmed code | CI | met |
 | startup (us) | at most 50 | 32.94 | 32.27 | 31.91 | extracted | CI | met |
@@ -99,10 +99,9 @@ otherwise, a figure comes from the run of `.ci/run` on a fresh clone of commit 7
 | flow_setup_fast, flow_hold_fast (ns) | at least 0 | 799.10, 0.130 | | | routed engine, fast library | single run, c57581d | met |
 
 The logic and flow rows have no process corner and are given under tt. The whole-circuit deck stops with
-"timestep too small" at 477.5 us at tt, 6 clocks into the 0.9 V window, and at 114.0 us at ss_cold, during
-the search, so those corners have no whole-circuit figure. The tt waveform shows the search done after 240
-clocks at code 33, a density of 0.516 over the 64-clock mid-scale window and 0.688 at 0.3 V, each with no
-counting error.
+"timestep too small" at 114.0 us at ss_cold, during the search, so that corner has no whole-circuit
+figure. At tt and ff_hot the search ends after 240 clocks (codes 33 and 29), and every 32-clock window at
+0.3, 0.6 and 0.9 V counts with no error.
 
 The fold rows are taken at the untrimmed end codes. The other frequency rows are taken at the code that
 the trim search finds, given in parentheses. The FVF margin is the worst of codes 0 and 63 at inputs of
@@ -116,7 +115,7 @@ the running ring at the trimmed code, converted by the second-order relation.
 
 The plot shows the ring frequency at the trimmed code over the input span, and its deviation from the
 best-fit line, at the three corners. It comes from the linearity testbench in the run of `.ci/run` on a
-fresh clone of commit 75d6732, on the extracted transconductor, soft rail and ring.
+fresh clone of commit ac0465b, on the extracted transconductor, soft rail and ring.
 `doc/plots/linearity.py` gathers the run tables and draws it.
 
 | Corner | Trimmed code | Ring at 0.3 / 0.6 / 0.9 V (clk) | Swing (clk) | INL (% of span) |
@@ -135,7 +134,7 @@ is 0.0024% of span.
 ![Model bitstream spectrum at tt](plots/spectrum.png)
 
 The plot shows the spectrum of the model's bitstream for a -1 dBFS sine at 250.8 Hz over 2^20 clocks,
-from the model bench's record at tt in the run of `.ci/run` on a fresh clone of commit 75d6732 (the model
+from the model bench's record at tt in the run of `.ci/run` on a fresh clone of commit ac0465b (the model
 fitted to the extracted transconductor, soft rail and ring). It reads 49.15 dB SNDR in the 1 kHz band. The noise floor in the band is the noise bench's flicker estimate, and above the band the
 quantization noise rises at 20 dB a decade. With its noise off, the model gives 60.53 dB from the curve
 alone. `doc/plots/spectrum.py` reduces the record to `doc/plots/spectrum.txt` and draws the plot.
@@ -164,12 +163,12 @@ must not be trusted. Apply reset again to repeat the search.
 ![Calibration trace at tt](plots/calibration.png)
 
 The trace shows the whole circuit at tt from the convert run in the run of `.ci/run` on a fresh clone of
-commit 75d6732 (extracted transconductor, soft rail and ring, engine RTL in ngspice's d_cosim). The search
+commit ac0465b (extracted transconductor, soft rail and ring, engine RTL in ngspice's d_cosim). The search
 steps through codes 48, 40, 36, 34 and 33, and done rises 240 clocks after reset release with code 33 and
-out_of_range low. The lower panel is the ones density over 32 clocks. It reads 0.516 at mid-scale after
-calibration, then follows the input to 0.3 V. The run stopped with "timestep too small" at 477.5 us, 6
-clocks into the 0.9 V window, so the trace ends there. `doc/plots/calibration.py` reduced the run's waveform to one sample
-a clock in `doc/plots/calibration.txt`, and `make datasheet-plots` draws the plot from that file.
+out_of_range low. The lower panel is the ones density over 32 clocks. It reads 0.531 at mid-scale after
+calibration, then follows the input to 0.3 V and 0.9 V. `doc/plots/calibration.py` reduced the run's
+waveform to one sample a clock in `doc/plots/calibration.txt`, and `make datasheet-plots` draws the plot
+from that file.
 
 ## Views delivered
 
@@ -221,10 +220,10 @@ are printed by CI as pending; the passives crossing lies outside the corners at 
 
 | Item | Reason |
 |---|---|
-| cal_clocks, cal_density, main_tt, main_corners, power | The whole-circuit deck stops with "timestep too small" at 477.5 us at tt, 6 clocks into the 0.9 V window, and at 114.0 us at ss_cold, during the search. Up to the stop the tt waveform shows the search done after 240 clocks at code 33, the 0.6 and 0.3 V windows counted with no error, and 21.05 uW at mid-scale. |
+| cal_clocks, cal_density, main_corners | The whole-circuit deck stops with "timestep too small" at 114.0 us at ss_cold, on a falling ring edge during the search. tt and ff_hot calibrate in 240 clocks and count every window with no error. |
 | noise | 509.4 to 716.5 uVrms. The ring's PMOS diode, the small switched starvers and the diode's copy set it. |
 | m2_margin (fdsm_gm) | At ff_hot M2 keeps only 9.5 mV over its saturation voltage at code 63 and 0.9 V. The fix needs a PMOS follower, which only the second circuit has. |
 | sndr, sndr_stretch | 45.12 dB on the model at ss_cold, where the curve alone gives 48.11 dB from the 0.248% INL and the noise estimate is 716.5 uVrms. |
-| droop_copy_open (planted fault) | It lowered the model's curve-alone SNDR by 5.3 dB at tt in the CI run on 4db4a23, but the sndr row already fails at ss_cold without it, so it catches nothing. |
+| droop_copy_open (planted fault) | It lowered the model's curve-alone SNDR by 4.6 dB at tt in the CI run on ac0465b, but the sndr row already fails at ss_cold without it, so it catches nothing. |
 | Passives crossing (outside the locked corners) | With fast transistors at 85 C and 1.32 V and slow passives, code 63 gives 1.484 clocks, so calibration can not reach 1.5 clocks (`fold` on `runs/crossings.toml`, schematic, nominal seed, commit 0b65ab5). The rppd corner moves R_in and R_D the same way, and the two terms add. |
 | fdsm_dac layout in the converter | The extracted array's 1071 unit fingers would be separate devices in every converter deck, so the benches keep the DAC's schematic. |

@@ -192,6 +192,14 @@ spec stage. The time was taken out as follows:
   cal_density row. chgtol=1e-15 in that deck stopped it with "timestep too small" just after reset release
   (84.2 us at tt, 64.9 us at ss_cold), where the kit's flops start to toggle, so it keeps 1e-16.
 
+With the 427 us deck the tt run reaches its end (code 33 after 240 clocks, 21.05 uW at mid-scale, no
+counting error), and ss_cold still stops at 114.0 us, on a falling edge of the ring tap P while the level
+shifter switches. The shifter's internal nodes A and B carry no estimated wire load, unlike every net
+between blocks. A scratch copy of the ss_cold deck with 1 fF on each (standalone ngspice, 3534 s of CPU)
+ran to the end: code 46 after 240 clocks, densities 0.625, 0.500 and 0.375 at 0.3, 0.6 and 0.9 V with no
+counting error, and 19.27 uW. The change is not in the cell yet, because it moves every front-end bench
+and has not been run at tt, at ff_hot or on the frequency rows.
+
 ## Level shifter, counter and engine
 
 **Kit flops stall the transient.** Every deck with the kit's flops stopped at a random time with "timestep
