@@ -197,8 +197,9 @@ counting error), and ss_cold still stops at 114.0 us, on a falling edge of the r
 shifter switches. The shifter's internal nodes A and B carry no estimated wire load, unlike every net
 between blocks. A scratch copy of the ss_cold deck with 1 fF on each (standalone ngspice, 3534 s of CPU)
 ran to the end: code 46 after 240 clocks, densities 0.625, 0.500 and 0.375 at 0.3, 0.6 and 0.9 V with no
-counting error, and 19.27 uW. The change is not in the cell yet, because it moves every front-end bench
-and has not been run at tt, at ff_hot or on the frequency rows.
+counting error, and 19.27 uW. Scratch copies at tt and ff_hot with the same loads also ran to the end,
+with the same codes and densities as without them (33 and 29, 21.06 and 23.09 uW). The change is not in
+the cell yet, because it moves every front-end bench and the frequency rows have not been run with it.
 
 ## Level shifter, counter and engine
 
