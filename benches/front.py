@@ -94,11 +94,7 @@ def frequencies(code, levels, name, settings=LEVELS):
         stdcells=os.path.expandvars(STDCELLS), vdd=vdd, bits=bits, steps=" ".join(steps),
         options=settings["options"], stop=f"{time + 0.5:.3f}", measures="\n".join(measures))
     print(f"front: simulating code {code} at {len(levels)} input level(s) ({name})", flush=True)
-    status, stdout, stderr = spicerun.run(folder, name, deck)
-    (folder / f"{name}.log").write_text(stdout + stderr)
-    if status != 0:
-        raise spiceout.SpiceError(f"ngspice exited with {status} on {folder / name}.sp")
-    spiceout.check_log(stdout + stderr)
+    stdout, _ = spicerun.simulate(folder, name, deck)
 
     # Refuse a window whose two halves disagree, because the ring or its loops were still moving
     for label, drift in zip(labels, spiceout.tagged(stdout, "f_drift", labels)):

@@ -62,7 +62,6 @@ def main():
     bits = " ".join(f"bit{bit}={code >> bit & 1}" for bit in range(6))
 
     for name, required in DECKS.items():
-        path = folder / f"{name}.sp"
         deck = prepare(ROOT / "benches" / f"{name}.sp", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd)
         if name == "loop_ac":
             title, rest = deck.split("\n", 1)
@@ -73,13 +72,8 @@ def main():
                 raise spiceout.SpiceError(f"{name} lacks its code parameters")
             deck = deck.replace(default, f".param {bits}")
         print(f"loop: running {name}", flush=True)
-        status, stdout, stderr = spicerun.run(folder, name, deck)
-        log = stdout + stderr
-        (folder / f"{name}.log").write_text(log)
         try:
-            if status != 0:
-                raise spiceout.SpiceError(f"ngspice exited with {status} on {path}")
-            spiceout.check_log(log)
+            stdout, _ = spicerun.simulate(folder, name, deck)
         except spiceout.SpiceError as error:
             print(f"loop: {name}: {error}")
             failed.append(name)

@@ -231,12 +231,7 @@ echo "rel total $&onoise_total"
 def run(folder, name, deck):
     """Run one deck in the run folder and return its log, failing on any ngspice error."""
     print(f"noise: simulating {name}", flush=True)
-    status, stdout, stderr = spicerun.run(folder, name, deck)
-    log = stdout + stderr
-    (folder / f"{name}.log").write_text(log)
-    if status != 0:
-        raise spiceout.SpiceError(f"ngspice exited with {status} on {folder / name}.sp")
-    spiceout.check_log(log)
+    _, log = spicerun.simulate(folder, name, deck)
     return log
 
 

@@ -9,6 +9,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from . import spiceout
+
 STORE = Path(__file__).resolve().parent.parent / "build" / "spicestore"
 COMMENT = re.compile(r"^[ \t]*\*.*\n?", re.M)
 INCLUDE = re.compile(r"^[ \t]*\.(?:include|inc|lib)[ \t]+\"?([^\s\"]+)", re.I | re.M)
@@ -92,3 +94,17 @@ def run(folder, name, deck, store=None):
             shutil.rmtree(kept, ignore_errors=True)
             partial.rename(kept)
         return result.returncode, result.stdout, result.stderr
+
+
+def simulate(folder, name, deck, store=None):
+    """Run a deck through the store, keep its log as name.log and fail on any ngspice error.
+
+    Returns the standard output and the whole log.
+    """
+    status, stdout, stderr = run(folder, name, deck, store)
+    log = stdout + stderr
+    (Path(folder) / f"{name}.log").write_text(log)
+    if status != 0:
+        raise spiceout.SpiceError(f"ngspice exited with {status} on {Path(folder) / name}.sp")
+    spiceout.check_log(log)
+    return stdout, log

@@ -58,3 +58,14 @@ def test_comment_lines_are_not_part_of_the_key(tmp_path):
     before = spicerun.key(deck, tmp_path)
     (tmp_path / "lower.spice").write_text("* the cells of another bench\nR1 top mid 1k\nR2 mid 0 1k\n")
     assert spicerun.key(deck, tmp_path) == before
+
+
+def test_simulate_keeps_the_log_and_fails_on_an_error(tmp_path):
+    import pytest
+
+    from fdsm.spiceout import SpiceError
+
+    stdout, log = spicerun.simulate(tmp_path, "divider", divider(tmp_path), tmp_path / "store")
+    assert "v(mid) = 6.000000e-01" in stdout and (tmp_path / "divider.log").read_text() == log
+    with pytest.raises(SpiceError):
+        spicerun.simulate(tmp_path, "broken", divider(tmp_path).replace("op\n", "op\nquit 3\n"), tmp_path / "store")

@@ -149,13 +149,13 @@ the schematics of an earlier commit, before the blocks were drawn, and have not 
 | Bench | CPU time | Run |
 |---|---|---|
 | convert (whole circuit, 427 us) | 3276 s at tt and 3055 s at ff_hot, about 7.5 s a simulated microsecond | `signoff sim` on the tree of ac0465b, machine shared |
-| fold (two transients of 5.7 and 5.1 us; 16 seeds in each row) | about 73 s a seed | `signoff sim`, 80 seeds at five corners on eight workers, machine shared |
-| trim search (six 9.7 us transients, run once a corner through the store) | about 530 s at tt | swing's run folder, machine shared |
-| swing and linearity (trim search and one shared 11-level transient) | 977 s for the bench that ran the transient, 132 s for the one that found it in the store | `signoff sim` at tt, machine shared |
-| noise (trim, four short transients, five operating points and the .noise runs) | 808 s at tt with its own trim search | `signoff sim`, machine shared |
-| model (trim, 14 levels and five Icarus records, with the noise bench beside the levels) | 1304 s at tt | `signoff sim`, machine shared |
-| loop (trim, .ac of the FVF loop, 42 us rail transient) | 928 s at tt with its own trim search | `signoff sim`, machine shared |
-| startup (80 us) | 535 s at tt | `signoff sim`, machine shared |
+| fold (two transients of 5.7 and 5.1 us; 16 seeds in each row) | about 73 s a seed | `signoff sim` on the tree of ac0465b, 80 seeds at five corners on eight workers, machine shared |
+| trim search (six 9.7 us transients, run once a corner through the store) | about 530 s at tt | wall time in swing's run folder on 215bb66, machine shared |
+| swing and linearity (trim search and one shared 11-level transient) | 977 s for the bench that ran the transient, 132 s for the one that found it in the store | `signoff sim` at tt on the tree of ac0465b, machine shared |
+| noise (trim, four short transients, five operating points and the .noise runs) | 808 s at tt with its own trim search | `signoff sim` on 215bb66, before the store, machine shared |
+| model (trim, 14 levels and five Icarus records, with the noise bench beside the levels) | 1304 s at tt, its noise runs found in the store | `signoff sim` on the tree of ac0465b, machine shared |
+| loop (trim, .ac of the FVF loop, 42 us rail transient) | 928 s at tt with its own trim search | `signoff sim` on 215bb66, before the store, machine shared |
+| startup (80 us) | 535 s at tt | `signoff sim` on 215bb66 (same deck), machine shared |
 | terms (one 9.25 us transient of the front end; outside CI) | about 42 s at tt | `signoff sim` on runs/crossings.toml |
 | ring_freq (fixed-current sweeps on the soft rail; outside CI) | about 8 minutes | `make crossings` |
 | gm_margin (fdsm_gm.toml, eight DC sweeps) | 5 s | `signoff run` |
